@@ -1,0 +1,135 @@
+========================================
+axlift level-shifter and isolation cells
+========================================
+
+1. Design
+=========
+
+axlift is a SKY130 standard-cell library that carries signals out of a
+switchable low-voltage island. Each signal is lifted from the island supply
+VDDL to VPWR and clamped while the island sleeps. The cells abut the cells of
+sky130_fd_sc_hd in its rows and use the kit's tap cells. Devices are
+nfet_01v8 and pfet_01v8, with pfet_01v8_hvt on every pull-up that VPWR feeds.
+
+1.1 Supplies
+------------
+
+The library uses the three supplies below.
+
+=====  ====================================  ====================
+Net    Role                                  Range
+=====  ====================================  ====================
+VPWR   always-on supply                      1.80 V, 1.60 V at ss
+VDDL   island supply, switched off in sleep  1.00 V to 1.80 V
+VGND   ground                                0 V
+=====  ====================================  ====================
+
+VDDL may lie up to 0.20 V above VPWR. The island is put to sleep in a fixed
+order. SLEEP is asserted while VDDL is still good, and VDDL is then switched
+off and may float or fall to 0 V. On wake, VDDL is restored and settles before
+SLEEP is released. While SLEEP is 1, every isolated output is defined whatever
+VDDL does.
+
+1.2 Corners
+-----------
+
+The cells are signed off at the four corners below. The first three hold VDDL
+at its floor of 1.00 V, and the fourth gives minimum delay and hold with VDDL
+equal to VPWR.
+
+=====================  ======  ===========  ======  ======
+Corner                 Models  Temperature  VPWR    VDDL
+=====================  ======  ===========  ======  ======
+tt_025C_1v80           tt      25 C         1.80 V  1.00 V
+ss_100C_1v60           ss      100 C        1.60 V  1.00 V
+ss_n40C_1v60           ss      -40 C        1.60 V  1.00 V
+tt_025C_1v80_vddl1v80  tt      25 C         1.80 V  1.80 V
+=====================  ======  ===========  ======  ======
+
+A DCVS pair is a ratioed circuit and is weakest at ss and -40 C, not at the
+usual slow corner of ss and 100 C. Every level-shifting cell must still switch with VDDL at 0.90 V at each
+of the first three corners.
+
+2. Cell template
+================
+
+The template copies the row geometry of sky130_fd_sc_hd, so that axlift cells
+abut kit cells in the same rows. Its values are listed below, with y measured
+from the lower cell edge.
+
+==================  =========================================================
+Item                Value
+==================  =========================================================
+site, no island     unithd, 0.46 um x 2.72 um
+site, island        unithddbl, 0.46 um x 5.44 um
+cell width          a multiple of 0.46 um
+rails               met1, 0.48 um wide, centred on the cell edges
+single height       VGND at y = 0, VPWR at y = 2.72 um
+double height       VGND at y = 0 and y = 5.44 um, VPWR at y = 2.72 um
+VPWR n-well         y = 1.305 um to 2.910 um single, 1.305 um to 4.135 um
+                    double, 0.19 um past the left and right edges
+VDDL                own vertical met2 track over the island n-well
+signal pins         li1
+marker              areaid.standardc (81/4) over the cell boundary
+==================  =========================================================
+
+VDDL never shares a rail. It feeds a separate n-well, the island, which is a
+vertical stripe across the VPWR band of a double-height cell. No island fits a
+single-height cell under the n-well spacing rule, so every cell with an island
+is double height. The island keeps the n-well spacing from every VPWR n-well,
+including the well of a kit neighbour that reaches 0.19 um into the cell.
+
+Every cell has VPWR and VGND, and a cell with an island also has VDDL. An
+island cuts the VPWR n-well band, so a cell with an island ties each of its own
+VPWR well pieces to VPWR and the substrate to VGND inside the cell, and has no
+VPB or VNB pin. The other cells have VPB and VNB, as the kit's cells do, and
+are tied by the kit's sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+3. Well rules
+=============
+
+The rules below fix where an island may sit in a cell. They are read from the
+kit's KLayout decks and never retyped. The manufacturing deck
+sky130A_mr.drc holds only the n-well width and spacing, so the diff/tap rules
+against the n-well are read from the kit's full deck sky130A.lydrc, which
+names them difftap.N. Sign-off runs sky130A_mr.drc and Magic's full rules, so
+the diff/tap rules are enforced there by Magic.
+
+.. include:: well_rules.rst
+
+Two more rules of Magic's set apply to the island and are stated in neither
+KLayout deck. Every n-well must contain an n+ tap that is connected to metal
+(nwell.4), and every p+ diffusion must lie within the latch-up distance of an
+n+ tap (LU.3). Each island therefore carries its own tap.
+
+4. Cells
+========
+
+The library holds the eight cells below. Port names follow the kit. Two cells
+are built so far, and the others are planned.
+
+===============  ======  ===============================  ======  =================  =======
+Cell             Height  Function                         VDDL    VPWR inputs        Status
+                                                          inputs
+===============  ======  ===============================  ======  =================  =======
+axlift_lslh_1    double  X = A                            A                          built
+axlift_iso0_1    single  X = A & !SLEEP                           A, SLEEP           built
+axlift_lslh_2    double  X = A, twice the output drive    A                          planned
+axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP              planned
+axlift_iso1_1    single  X = A | SLEEP                            A, SLEEP           planned
+axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                planned
+axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   planned
+                         GATE & !SLEEP while CLK is low
+axlift_tapl_1    double  dual-well tap                                               planned
+===============  ======  ===============================  ======  =================  =======
+
+The output of an lslh cell is undefined while the island sleeps, because the
+DCVS pair then holds its state only by charge. An lslh cell must therefore be
+followed by an isolation cell. axlift_iso0_1 is two NOR2 gates that both take
+SLEEP, so a floating A draws no crowbar current from VPWR while SLEEP is 1.
+
+5. Open items
+=============
+
+Every check that is not met yet is listed in signoff/pending, a row each with
+its reason, and every sign-off run prints that list.

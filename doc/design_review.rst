@@ -1,0 +1,219 @@
+====================
+axlift design review
+====================
+
+1. Design
+=========
+
+axlift is a SKY130 cell library that lifts signals from a switchable VDDL
+island to VPWR = 1.8 V and clamps them while the island sleeps. Its cells abut
+sky130_fd_sc_hd, and every cell with an island is double height, with the
+island as a separate n-well stripe fed from its own met2 track. An 8-bit
+crossing tiled from these cells is compared with the same register built from
+the kit's cells.
+
+2. Findings on the plan
+=======================
+
+The plan was reviewed before any design work, by reviewers who had no part in
+it and who worked each failing case through to a figure. All nine findings
+were accepted and the plan was changed. At this step axlift_lslh_1 and
+axlift_iso0_1 are signed off at the four corners, and the last column of the
+table below tells whether each covering test exists yet.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 4 14 24 7 24 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R1
+     - No VDDL island fits a single-height cell.
+     - An island of nwell.1 width that keeps nwell.2a from the n-well of the
+       flipped row above reaches down to within 0.42 um of VGND. The island
+       of a mirrored cell below is then at most 0.84 um away, against
+       nwell.2a. Moved onto the rail, the island comes within 0.235 um of a
+       kit cell's n-diffusion, against diff/tap.9.
+     - high
+     - Island cells are double height on unithddbl, with the island a
+       vertical stripe across the VPWR band (y = 1.305 um to 4.135 um).
+     - drc and abutment of axlift_lslh_1. Routed block of three or more rows
+       with island cells stacked and beside kit cells.
+     - drc, abutment: yes. Routed block: not yet.
+   * - R2
+     - The corners missed the worst case of the DCVS pair.
+     - A plain pair at VDDL = 0.90 V fell in 1.2 ns at ss and 100 C but in
+       15.2 ns at ss and -40 C, and stopped switching at 0.85 V when cold.
+     - high
+     - ss_n40C_1v60 is a sign-off corner, VDDL has a floor of 1.00 V, every
+       shifter must still switch at 0.90 V, and pull-downs are sized at the
+       worst corner.
+     - logic at every corner. Lowest switching VDDL row of each shifter.
+       Arcs.
+     - logic, row of lslh_1: yes. Rows of the other shifters, arcs: not yet.
+   * - R3
+     - VDDL above the floor was never characterised.
+     - The pair falls in 1.48 ns at VDDL = 0.90 V and in 0.29 ns at
+       VDDL = VPWR, so hold from floor-only Liberty is optimistic. VDDL of
+       1.80 V lies above VPWR = 1.60 V at ss.
+     - medium
+     - A fourth corner, tt_025C_1v80_vddl1v80, gives minimum delay and hold.
+       The VDDL range is 1.00 V to 1.80 V, and a bench covers VDDL above
+       VPWR.
+     - logic and arcs at the fourth corner. Hold row of lsdff_1. Bench with
+       VDDL above VPWR.
+     - logic: yes. Arcs, hold row, bench: not yet.
+   * - R4
+     - A floating cut gate is no reliable fault.
+     - With the pull-up gate on the complementary side cut and left
+       floating, ngspice fell back to its transient operating point and X
+       still followed A at tt and ss. Only 29 uA to 41 uA of static current
+       showed the cut.
+     - high
+     - The cut gate of the pull-up that feeds the output inverter is tied to
+       VPWR in schematic and layout alike. A quiescent-current row in nA also
+       catches a floating cut.
+     - [[fault]] on the logic item of lslh_1. Quiescent-current row of
+       lslh_1.
+     - yes
+   * - R5
+     - Before Liberty exists, VDDL is never applied.
+     - With neither bias nor voltage_map, the logic check stops on VDDL. With
+       bias alone, A swings to VPWR and the low swing is never tested.
+     - medium
+     - Every island cell sets bias VDDL = vddl and levels A = [0, vddl]
+       (D on lsdff_1) from the first step, with vddl a parameter of each
+       locked corner.
+     - logic of lslh_1 with bias and levels set.
+     - yes
+   * - R6
+     - SLEEP or VALID near the CLK rise can corrupt the byte.
+     - An edge inside the latch window of icgiso_1 leaves the latch between
+       the rails, GCLK gives a runt pulse, and the eight lsdff_1 can resolve
+       differently.
+     - medium
+     - SLEEP and VALID are synchronous to CLK, and the Liberty of icgiso_1
+       states setup and hold on GATE and SLEEP.
+     - Arcs of those constraints. Crossing bench stepping SLEEP and VALID
+       across the CLK rise, with Q[7:0] all old or all new.
+     - not yet
+   * - R7
+     - An AC bench at one bias point disagrees with charge over swing.
+     - The CLK pin of dfxtp_1 reads 1.23, 4.1, 1.43 and 1.02 fF at 0, 0.80,
+       0.90 and 1.80 V of bias, against 1.33 fF of charge over swing, because
+       of a Miller peak in the input stage.
+     - medium
+     - The bench sweeps the bias from rail to rail in 20 mV steps and
+       reports the mean, which gave 1.330 fF against 1.331 fF.
+     - AC bench on dfxtp_1 as a fixture at two corners. Fault with the
+       clock-pin capacitance halved in the Liberty.
+     - not yet
+   * - R8
+     - C times V misses the charge of the clock driver itself.
+     - dlclkp_1 driving 26 fF at tt draws 62.2 fC in a cycle against 46.8 fC
+       of C times V. The gap shrinks with load, to 3 % at 200 fF.
+     - medium
+     - Loaded less unloaded charge is compared with C times V, and the
+       driver's own charge is reported apart.
+     - Bench on dlclkp_1 at 26 fF and 200 fF as fixtures.
+     - not yet
+   * - R9
+     - CI time and memory do not close on two cores.
+     - Parallel work runs four times slower on 2 cores. With a 7 by 7 grid,
+       lsdff_1 takes 19 min and icgiso_1 36 min a corner, and one .control
+       block of 940 runs at a 1 ps step keeps about 20 GB of plots.
+     - high
+     - The budget is measured with ``taskset -c 0,1 make test``. Constraints
+       use a 3 by 3 grid, bisections stop at 12 steps, plots are destroyed
+       after their measures, and each [[fault]] names its cell's item.
+     - Timed 2-core run with peak memory after steps 4 and 7.
+     - not yet
+
+3. Second review
+================
+
+A second review worked the five cases below from the plan and the
+specification alone, without simulation. Each case is to be run at its
+shortest bench, and its outcome is entered here.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 22 60 14
+
+   * - ID
+     - Case
+     - Failing case
+     - Outcome
+   * - S1
+     - lslh and lsdff cells can draw steady crowbar current in sleep.
+     - At ss and -40 C with SLEEP at 1, VDDL floats down through the band
+       where the pair no longer switches (near 0.85 V) while IRQ changes.
+       The newly driven pull-down then fights a pull-up that stays on, for
+       as long as VDDL floats there. The DCVS masters of lsdff_1 are exposed
+       in the same way, because GCLK is low in sleep. No row covers either
+       case.
+     - open
+   * - S2
+     - VPWR n-well pieces between two islands reach no tap.
+     - Three lsdff_1 (8.28 um each) fit between two tap cells. Each island
+       cuts the VPWR band, so the well piece between two islands reaches
+       neither tap cell and its hvt pfet bodies float. A kit inverter placed
+       between two lslh_1 is left the same way.
+     - open
+   * - S3
+     - Hold at slow silicon with VDDL at 1.80 V is in no Liberty file.
+     - At ss with VPWR = 1.60 V and VDDL = 1.80 V, the D path of lsdff_1 is
+       fastest against a slow clock path, which is the worst case for hold.
+       Both ss files hold VDDL at 1.00 V, and the fourth file uses tt
+       devices.
+     - open
+   * - S4
+     - The crossing has no port timing.
+     - VALID passes lsiso_1 before GATE of icgiso_1, so a VALID that meets
+       the setup of icgiso_1 at the port is late and the byte is lost, while
+       Q stays all old and the row passes. D is captured on GCLK, so an
+       island register on CLK can change D before GCLK rises. The row never
+       steps D.
+     - open
+   * - S5
+     - A voltage_map of 0.90 V removes the VDDL = 1.80 V corner.
+     - If every Liberty file states voltage_map VDDL 0.90, the vddl1v80 file
+       is characterised and re-simulated at 0.90 V and its arcs pass. It
+       then holds the slowest arcs from VDDL inputs instead of the fastest,
+       and the minimum delay and hold taken from it are optimistic.
+     - open
+
+4. Departures from the plan
+===========================
+
+4.1 Island cells tie their own wells
+------------------------------------
+
+A cell with an island ties its own VPWR n-well piece to VPWR and the substrate
+to VGND inside the cell, so axlift_lslh_1 has no VPB or VNB pin. The plan gave
+every cell VPB and VNB and left the ties to the kit's tap cells. An island cuts
+the VPWR band, and a well piece between two islands would reach no tap cell
+(case S2), so every VPWR well piece of an island cell reaches a tap of its own.
+
+4.2 axlift_iso0_1 is two NOR2 gates
+-----------------------------------
+
+The first NOR2 takes A and SLEEP, and the second takes its output and SLEEP.
+While SLEEP is 1 the first gate's pull-up stack is open, so a floating A draws
+no crowbar current from VPWR.
+
+4.3 Device sizes of axlift_lslh_1
+---------------------------------
+
+The sizes were chosen from a schematic sweep at ss_n40C_1v60, the corner at
+which the pair stops switching first as VDDL falls. The pull-downs are
+3 x 0.65 um, the hvt pull-ups are 0.42/0.8 um, and the island pfet is 1.0 um
+wide. With 2 um of pull-down, the lowest switching VDDL was 0.86 V at
+ss_n40C_1v60, 0.76 V at tt_025C_1v80 and 0.72 V at ss_100C_1v60. Widening the
+island pfet from 0.42 um to 1.0 um cut the falling delay at VDDL = 0.90 V and
+ss_n40C_1v60 from 15 ns to 7.5 ns.

@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------
+* slew_41ns.spice: X reaches 90 % in 41 ns
+* ------------------------------------------------------------------
+
+.include threshold_cell.spice
+
+.subckt axlift_lslh_1 A VDDL VGND VPWR X
+Xcell A VDDL VGND VPWR X threshold_cell rise=0.695 fall=0.695 ramp={41n / 0.9}
+.ends
