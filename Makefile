@@ -8,6 +8,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRC_DIR  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/axlift.toml
+JOBS     ?= $(shell nproc)
+STAGE    := /usr/bin/time -f "stage %C: %e s, %M kB peak"
 
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -54,14 +56,21 @@ build/doc/well_rules.rst: doc/wellrules.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test: unit signoff
+# Each stage runs even when the one before failed, so that CI prints the
+# whole picture; the target fails if any stage did.
+test:
+	@status=0; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
+	$(STAGE) tclsh tests/all.tcl || status=1; \
+	echo "open items (signoff/pending):"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	$(STAGE) signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl
 
 signoff: views
-	@echo "open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CONFIG)
 
 clean:

@@ -128,7 +128,75 @@ DCVS pair then holds its state only by charge. An lslh cell must therefore be
 followed by an isolation cell. axlift_iso0_1 is two NOR2 gates that both take
 SLEEP, so a floating A draws no crowbar current from VPWR while SLEEP is 1.
 
-5. Open items
+5. Measured figures
+===================
+
+The figures below come from ``signoff run signoff/axlift.toml`` on the
+netlists that ``signoff extract`` writes from the layouts. Each area is the
+cell's boundary.
+
+5.1 axlift_lslh_1
+-----------------
+
+The cell is 12 double-height sites wide. Its ports are listed below.
+
+=====  =========  ======  ===========================================
+Port   Direction  Domain  Meaning
+=====  =========  ======  ===========================================
+A      input      VDDL    data, driven between VGND and VDDL
+VDDL   inout      VDDL    island supply, met2 track over the island
+VGND   inout              ground, both lower and upper rails
+VPWR   inout              always-on supply, middle rail
+X      output     VPWR    A lifted to VPWR
+=====  =========  ======  ===========================================
+
+The devices are listed below. MN1 and MN2 are drawn as two fingers each.
+
+======  =============  ==========  =================================
+Device  Type           W/L um      Role
+======  =============  ==========  =================================
+MPI     pfet_01v8      1.00/0.15   island inverter, in the island
+MNI     nfet_01v8      0.65/0.15   island inverter
+MN1     nfet_01v8      2 x 0.65/0.15  pull-down of N1, gate A
+MN2     nfet_01v8      2 x 0.65/0.15  pull-down of N2, gate AB
+MP1     pfet_01v8_hvt  0.42/0.80   pull-up of N1, gate N2
+MP2     pfet_01v8_hvt  0.42/0.80   pull-up of N2, gate N1
+MNO     nfet_01v8      0.65/0.15   output inverter
+MPO     pfet_01v8_hvt  0.42/0.15   output inverter
+======  =============  ==========  =================================
+
+Its figures at each corner are given below. The lowest switching VDDL is the
+lowest VDDL, searched down in 10 mV steps, at which X reaches within 10 % of
+each rail within 40 ns of each edge of A with 5 fF on X. The quiescent
+current is the largest of the four supply and input-state figures.
+
+=====================  ===========  ===================  =================
+Corner                 Area um2     Lowest switching     Quiescent current
+                                    VDDL, V              max, nA
+=====================  ===========  ===================  =================
+tt_025C_1v80           30.03        0.80                 0.038
+ss_100C_1v60           30.03        0.77                 0.71
+ss_n40C_1v60           30.03        0.86                 0.007
+tt_025C_1v80_vddl1v80  30.03        0.80                 0.28
+=====================  ===========  ===================  =================
+
+The specification bounds the lowest switching VDDL at 0.90 V, the quiescent
+current at 100 nA and the area at 30.1 um2.
+
+Note that the pair stalls in contention when A changes while VDDL has sagged
+below the lowest switching VDDL. At ss_n40C_1v60 with VDDL at 0.80 V the cell
+drew about 7.8 uA from VPWR for 2 us to 4 us after an edge of A, and at
+0.75 V for 0.3 ms to 1 ms. The cell has no SLEEP pin, so its input must stay
+still while VDDL is below 0.90 V, or the path must use axlift_lsiso_1.
+
+5.2 axlift_iso0_1
+-----------------
+
+The cell is 6 single-height sites wide, 7.51 um2 against the specification's
+7.6 um2. Its ports follow the kit: A, SLEEP, VGND, VNB, VPB, VPWR and X.
+Every nfet is 0.65/0.15 um and every hvt pfet 1.00/0.15 um.
+
+6. Open items
 =============
 
 Every check that is not met yet is listed in signoff/pending, a row each with

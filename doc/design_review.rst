@@ -138,8 +138,8 @@ table below tells whether each covering test exists yet.
 ================
 
 A second review worked the five cases below from the plan and the
-specification alone, without simulation. Each case is to be run at its
-shortest bench, and its outcome is entered here.
+specification alone, without simulation. Each case that bears on a built part
+was run at its shortest bench, and its outcome is entered here.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -157,21 +157,35 @@ shortest bench, and its outcome is entered here.
        as long as VDDL floats there. The DCVS masters of lsdff_1 are exposed
        in the same way, because GCLK is low in sleep. No row covers either
        case.
-     - open
+     - Held for lslh_1, in a weaker form. At ss_n40C_1v60 with VDDL at
+       0.80 V the pair drew 7.8 uA for 2 us to 4 us after an edge of A, and
+       at 0.75 V for 0.3 ms to 1 ms, before it flipped. The cell has no
+       SLEEP pin, so its input must stay still while VDDL sags; this is
+       stated in the datasheet. The crossing's sleep row, over the whole
+       crossing with VDDL swept and the island inputs toggling, stands in
+       the open list until the crossing is built.
    * - S2
      - VPWR n-well pieces between two islands reach no tap.
      - Three lsdff_1 (8.28 um each) fit between two tap cells. Each island
        cuts the VPWR band, so the well piece between two islands reaches
        neither tap cell and its hvt pfet bodies float. A kit inverter placed
        between two lslh_1 is left the same way.
-     - open
+     - Fixed. axlift_lslh_1 has a VPWR well piece at each edge, each with
+       its own tap, so a kit cell beside either edge joins a tapped well.
+       The abutment check places kit cells between two island cells in
+       every flip; the first layout, with no left well piece, failed it on
+       nwell.4, and the present one passes. The routed block will repeat it
+       in a real row.
    * - S3
      - Hold at slow silicon with VDDL at 1.80 V is in no Liberty file.
      - At ss with VPWR = 1.60 V and VDDL = 1.80 V, the D path of lsdff_1 is
        fastest against a slow clock path, which is the worst case for hold.
        Both ss files hold VDDL at 1.00 V, and the fourth file uses tt
        devices.
-     - open
+     - Not built yet. A row of the configuration requires the hold of
+       lsdff_1 to be met with VDDL at 1.80 V at every corner, both ss
+       corners included; it stands in the open list until lsdff_1 is
+       built.
    * - S4
      - The crossing has no port timing.
      - VALID passes lsiso_1 before GATE of icgiso_1, so a VALID that meets
@@ -179,14 +193,19 @@ shortest bench, and its outcome is entered here.
        Q stays all old and the row passes. D is captured on GCLK, so an
        island register on CLK can change D before GCLK rises. The row never
        steps D.
-     - open
+     - Not built yet. A row of the configuration steps D, VALID and SLEEP
+       each just outside its window at the crossing's ports and requires
+       the one correct byte; it stands in the open list until the crossing
+       is built.
    * - S5
      - A voltage_map of 0.90 V removes the VDDL = 1.80 V corner.
      - If every Liberty file states voltage_map VDDL 0.90, the vddl1v80 file
        is characterised and re-simulated at 0.90 V and its arcs pass. It
        then holds the slowest arcs from VDDL inputs instead of the fastest,
        and the minimum delay and hold taken from it are optimistic.
-     - open
+     - Not built yet. The characteriser is to write voltage_map VDDL from
+       each corner's vddl in the locked limits and to stop when the two
+       differ. The Liberty items stand in the open list.
 
 4. Departures from the plan
 ===========================
@@ -211,9 +230,12 @@ no crowbar current from VPWR.
 ---------------------------------
 
 The sizes were chosen from a schematic sweep at ss_n40C_1v60, the corner at
-which the pair stops switching first as VDDL falls. The pull-downs are
-3 x 0.65 um, the hvt pull-ups are 0.42/0.8 um, and the island pfet is 1.0 um
-wide. With 2 um of pull-down, the lowest switching VDDL was 0.86 V at
-ss_n40C_1v60, 0.76 V at tt_025C_1v80 and 0.72 V at ss_100C_1v60. Widening the
-island pfet from 0.42 um to 1.0 um cut the falling delay at VDDL = 0.90 V and
-ss_n40C_1v60 from 15 ns to 7.5 ns.
+which the pair stops switching first as VDDL falls. Near that corner the
+floor is set by the nfet threshold, and 1.3 um of pull-down switched as low as
+2 um did, so each pull-down is two fingers of 0.65 um. The hvt pull-ups are
+0.42/0.8 um, and the island pfet is 1.0 um wide. In the schematic sweep the
+lowest switching VDDL was 0.85 V at ss_n40C_1v60, 0.80 V at tt_025C_1v80 and
+0.77 V at ss_100C_1v60. Widening the island pfet from 0.42 um to 1.0 um cut
+the falling delay at VDDL = 0.90 V and ss_n40C_1v60 from 15 ns to 7.5 ns. The
+output pfet is 0.42 um wide, because each VPWR well piece holds one column of
+pull-ups in the 12 sites of the area goal.

@@ -1,0 +1,22 @@
+# axlift
+
+axlift is a SKY130 standard-cell library for leaving a switchable low-voltage island. Its cells lift signals from the island supply VDDL to the always-on VPWR = 1.8 V, clamp them while the island sleeps, and capture them in level-converting flip-flops, on 2.72 um rows that abut sky130_fd_sc_hd. The cells are tiled into a pitch-matched 8-bit crossing, which is compared with the same register built from the kit's own cells.
+
+Each cell is a Magic Tcl procedure in cells/ that paints, labels and writes its layout, GDS and LEF. Schematics are drawn in xschem under xschem/ and netlisted to SPICE, never derived from the layout. The datasheet is doc/datasheet.rst, and the review of the plan is doc/design_review.rst.
+
+## Commands
+
+On a fresh machine, from the project root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, and the well-rule table |
+| `make test` | builds the views, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
+
+CI runs `bash .ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
+
+## Tools
+
+The project needs Magic 8.3, Netgen, xschem, ngspice 45, KLayout, Icarus Verilog, Yosys, OpenSTA, OpenROAD, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT (default /opt/pdk). The brief names xschem 3.4; the machine serves 3.4.7, which is used.
+
+Sign-off is the machine's `signoff` command, configured in signoff/axlift.toml, which includes the specification's locked limits in signoff/axlift.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which `make test` prints.
