@@ -184,10 +184,11 @@ The specification bounds the lowest switching VDDL at 0.90 V, the quiescent
 current at 100 nA and the area at 30.1 um2.
 
 Note that the pair stalls in contention when A changes while VDDL has sagged
-below the lowest switching VDDL. At ss_n40C_1v60 with VDDL at 0.80 V the cell
-drew about 7.8 uA from VPWR for 2 us to 4 us after an edge of A, and at
-0.75 V for 0.3 ms to 1 ms. The cell has no SLEEP pin, so its input must stay
-still while VDDL is below 0.90 V, or the path must use axlift_lsiso_1.
+below the lowest switching VDDL. With VDDL held at 0.80 V, the stall rows of
+the same run measured 5.8 uA from VPWR for 571 us after an edge of A at
+ss_n40C_1v60, and no stall at the other corners. The cell has no SLEEP pin,
+so its input must stay still while VDDL is below 0.90 V, or the path must use
+axlift_lsiso_1. These rows are printed and gate nothing.
 
 5.2 axlift_iso0_1
 -----------------

@@ -157,11 +157,11 @@ was run at its shortest bench, and its outcome is entered here.
        as long as VDDL floats there. The DCVS masters of lsdff_1 are exposed
        in the same way, because GCLK is low in sleep. No row covers either
        case.
-     - Held for lslh_1, in a weaker form. At ss_n40C_1v60 with VDDL at
-       0.80 V the pair drew 7.8 uA for 2 us to 4 us after an edge of A, and
-       at 0.75 V for 0.3 ms to 1 ms, before it flipped. The cell has no
-       SLEEP pin, so its input must stay still while VDDL sags; this is
-       stated in the datasheet. The crossing's sleep row, over the whole
+     - Held for lslh_1. At ss_n40C_1v60 with VDDL held at 0.80 V the pair
+       drew 5.8 uA from VPWR for 571 us after an edge of A before it
+       flipped (stall rows of the sign-off run, printed as stretch rows).
+       The cell has no SLEEP pin, so its input must stay still while VDDL
+       sags; this is stated in the datasheet. The crossing's sleep row, over the whole
        crossing with VDDL swept and the island inputs toggling, stands in
        the open list until the crossing is built.
    * - S2

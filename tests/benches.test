@@ -343,5 +343,202 @@ destroy all
     array set ::env $saved
 } -result {vpwr_a0 1 vddl_a0 1 vpwr_a1 1 vddl_a1 1}
 
+# ------------------------------------------------------------------
+# Lowest switching VDDL: DC fights
+# ------------------------------------------------------------------
+
+test dc-1 {a stand-in whose N1 fight needs the higher VDDL} -body {
+    printed [runBench lslh_vmin_dc [case dc_rise_first.spice]]
+} -result {vddl_dc_rise_v 0.743 vddl_dc_fall_v 0.622 vddl_dc_v 0.743}
+
+test dc-2 {a stand-in whose N2 fight needs the higher VDDL} -body {
+    printed [runBench lslh_vmin_dc [case dc_fall_first.spice]]
+} -result {vddl_dc_rise_v 0.622 vddl_dc_fall_v 0.743 vddl_dc_v 0.743}
+
+test dc-3 {a pull-down that never wins below VPWR fails} -body {
+    lassign [runBench lslh_vmin_dc [case dc_never_wins.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_vmin_dc: N1 is still 0.369 V at VDDL = 1.800 V, above the band of VGND at 0.180 V, so the pull-down never wins}}
+
+test dc-4 {a node already at VGND when VDDL is 0 V fails} -body {
+    lassign [runBench lslh_vmin_dc [case dc_won_at_start.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_vmin_dc: N1 is 0.002 V at VDDL = 0.000 V, already within the band of VGND at the start of the sweep}}
+
+test dc-input-1 {a missing netlist fails} -body {
+    lassign [runBench lslh_vmin_dc [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lslh_vmin_dc: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test dc-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lslh_vmin_dc [case dc_rise_first.spice] PATH [fakePath garbled_fight_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_vmin_dc: unparsed figure line 'rise_1 = 1.7999E+0O'}}
+
+test dc-input-3 {a netlist without the pair nodes fails on the ngspice error} -body {
+    lassign [runBench lslh_vmin_dc [case stuck.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lslh_vmin_dc: ngspice: Warning from checkvalid: vector xrise.n1 is not available * (see */lslh_vmin_dc.log)}}
+
+# ------------------------------------------------------------------
+# Lowest switching VDDL: transient against DC
+# ------------------------------------------------------------------
+
+test compare-1 {figures 0.060 V apart agree, in both orders} -setup {
+    set child [benchInterp lslh_vmin_dc]
+} -body {
+    list [$child eval {compare_transient 0.870 0.810}] [$child eval {compare_transient 0.870 0.930}]
+} -cleanup {
+    interp delete $child
+} -result {0.060 0.060}
+
+test compare-2 {figures 0.061 V apart fail, in both orders} -setup {
+    set child [benchInterp lslh_vmin_dc]
+} -body {
+    list [catch {$child eval {compare_transient 0.870 0.809}} below] $below \
+         [catch {$child eval {compare_transient 0.870 0.931}} above] $above
+} -cleanup {
+    interp delete $child
+} -result {1 {vddl_dc_v of 0.809 V lies 0.061 V from vddl_min_v of 0.870 V, more than 0.060 V} 1 {vddl_dc_v of 0.931 V lies 0.061 V from vddl_min_v of 0.870 V, more than 0.060 V}}
+
+test compare-3 {a halved figure fails} -setup {
+    set child [benchInterp lslh_vmin_dc]
+} -body {
+    $child eval {compare_transient 0.870 0.435}
+} -cleanup {
+    interp delete $child
+} -returnCodes error -result {vddl_dc_v of 0.435 V lies 0.435 V from vddl_min_v of 0.870 V, more than 0.060 V}
+
+# The cell's own schematic at ss_n40C_1v60, netlisted afresh from
+# xschem/ into the scratch folder, once for both tests below
+proc coldFigures {} {
+    if {[info exists ::coldFigures]} {
+        return $::coldFigures
+    }
+    set work [file join $::scratch schematic]
+    file mkdir [file join $work home]
+    file copy [file join $::root xschem] $work
+    set here [pwd]
+    cd $work
+    try {
+        exec env HOME=[file join $work home] [info nameofexecutable] xschem/netlist.tcl axlift_lslh_1 2>@1
+    } finally {
+        cd $here
+    }
+    set netlist [file join $work build spice axlift_lslh_1.spice]
+
+    set header [file join $::scratch ss_n40C_header.spice]
+    set channel [open $header w]
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp -40"
+    close $channel
+
+    set corner [list HEADER $header CORNER ss_n40C_1v60 PROCESS ss VDD 1.6 TEMP -40 VDDL 1.0]
+    set transient [dict get [printed [runBench lslh_vmin $netlist {*}$corner]] vddl_min_v]
+    set dc [dict get [printed [runBench lslh_vmin_dc $netlist {*}$corner]] vddl_dc_v]
+    set ::coldFigures [list $transient $dc]
+}
+
+test compare-cold-1 {the schematic's DC and transient figures agree at ss_n40C_1v60} -setup {
+    set child [benchInterp lslh_vmin_dc]
+} -body {
+    lassign [coldFigures] transient dc
+    expr {[$child eval [list compare_transient $transient $dc]] <= 0.06}
+} -cleanup {
+    interp delete $child
+} -result 1
+
+test compare-cold-2 {the schematic's transient figure moved 0.061 V past the DC one fails} -setup {
+    set child [benchInterp lslh_vmin_dc]
+} -body {
+    lassign [coldFigures] transient dc
+    set results {}
+    foreach sign {1 -1} {
+        set moved [expr {$dc + $sign * 0.061}]
+        lappend results [catch {$child eval [list compare_transient $moved $dc]}]
+    }
+    return $results
+} -cleanup {
+    interp delete $child
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# Stall at low VDDL
+# ------------------------------------------------------------------
+
+# A stand-in's stall reads within 0.1 us of its set time, because the
+# edge takes 50 ns and the stall end is the last loud sample.
+proc stallFigures {netlist} {
+    set figures [printed [runBench lslh_stall [case $netlist]]]
+    list [format %.0f [dict get $figures iq_stall_na]] \
+         [format %.1f [dict get $figures stall_us]] \
+         [dict get $figures stall_capped]
+}
+
+test stall-1 {the rising edge stalls longer and the falling one draws more} -body {
+    stallFigures stall_rise_first.spice
+} -result {6000 3.0 0}
+
+test stall-2 {the falling edge stalls longer and the rising one draws more} -body {
+    stallFigures stall_fall_first.spice
+} -result {6000 3.0 0}
+
+test stall-3 {a stand-in that flips within 10 ns reads no stall} -body {
+    stallFigures stall_none.spice
+} -result {0 0.0 0}
+
+test stall-4 {a stall of 990 us reads below the cap} -body {
+    set run [runBench lslh_stall [case stall_below_cap.spice]]
+    set figures [printed $run]
+    list [near [dict get $figures stall_us] 990 0.1] [dict get $figures stall_capped]
+} -result {1 0}
+
+test stall-5 {a stall of 1010 us reads as the cap, and says so} -body {
+    set run [runBench lslh_stall [case stall_past_cap.spice]]
+    list [printed $run] [string match {*VPWR still draws 4000 nA 1000 us after the rising edge, so stall_us is the cap*} [lindex $run 2]]
+} -result {{iq_stall_na 6000 stall_us 1000.000 stall_capped 1} 1}
+
+test stall-6 {90 nA of leakage lies below the quiet level} -body {
+    stallFigures stall_leak_below.spice
+} -result {6090 3.0 0}
+
+test stall-7 {110 nA of leakage never falls below it} -body {
+    stallFigures stall_leak_above.spice
+} -result {6110 1000.0 1}
+
+test stall-8 {a stall of 1.1 us reads above 1 us} -body {
+    set stall [dict get [printed [runBench lslh_stall [case stall_past_limit.spice]]] stall_us]
+    list [expr {$stall > 1.0}] [near $stall 1.1 0.1]
+} -result {1 1}
+
+test stall-9 {a stall current of 101 nA reads above 100 nA} -body {
+    set current [dict get [printed [runBench lslh_stall [case stall_iq_past_limit.spice]]] iq_stall_na]
+    list [expr {$current > 100}] [near $current 101 0.5]
+} -result {1 1}
+
+test stall-10 {a stall that ends without X flipping fails} -body {
+    lassign [runBench lslh_stall [case stall_no_flip.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_stall: X is 0.000 V 1000 us after the rising edge, not at 1.8 V, although VPWR draws less than 100 nA}}
+
+test stall-11 {a cell stuck at 0 fails before its falling edge} -body {
+    lassign [runBench lslh_stall [case stuck.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_stall: X is 0.000 V before the falling edge, not at its old level of 1.8 V}}
+
+test stall-input-1 {a missing netlist fails} -body {
+    lassign [runBench lslh_stall [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lslh_stall: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test stall-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lslh_stall [case stall_rise_first.spice] PATH [fakePath garbled_stall_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lslh_stall: unparsed figure line 'rise_current = -5.80912E-O6'}}
+
+test stall-input-3 {a netlist without the cell fails on the ngspice error} -body {
+    lassign [runBench lslh_stall [case no_cell.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lslh_stall: ngspice: Error: unknown subckt: * (see */lslh_stall.log)}}
+
 file delete -force $scratch
 cleanupTests
