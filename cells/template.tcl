@@ -10,14 +10,10 @@ namespace eval axlift {
     variable width  0
     variable height 0
 
-    # rails and well band of the kit's unithd rows
+    # rails of the kit's unithd rows
     variable rail_half    0.24
     variable li_rail_half 0.085
     variable mcon_pitch   0.46
-    variable well_low     1.305
-    variable well_high    2.910
-    variable well_dbl     4.135
-    variable well_over    0.19
 }
 
 # ------------------------------------------------------------------
@@ -49,28 +45,9 @@ proc axlift::rect {layer x0 y0 x1 y1} {
     magic::paint $layer
 }
 
-proc axlift::erase {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    magic::erase $layer
-}
-
 # ------------------------------------------------------------------
-# Devices
+# Contacts
 # ------------------------------------------------------------------
-
-# Gate of a horizontal diffusion strip: poly from py0 to py1, and the
-# device type over the channel so that the kit's standard-cell marker
-# and rules apply.
-proc axlift::vgate {device x0 x1 dy0 dy1 py0 py1} {
-    rect poly    $x0 $py0 $x1 $py1
-    rect $device $x0 $dy0 $x1 $dy1
-}
-
-# Gate of a vertical diffusion strip: poly runs along x.
-proc axlift::hgate {device y0 y1 dx0 dx1 px0 px1} {
-    rect poly    $px0 $y0 $px1 $y1
-    rect $device $dx0 $y0 $dx1 $y1
-}
 
 # Poly contact with its poly pad (0.05 enclosure along x, 0.08 along y)
 # and an li pad (0.08 enclosure along x).
@@ -113,7 +90,6 @@ proc axlift::begin {name sites rows order} {
     variable hints {}
     variable width  [expr {$sites * $axlift::site}]
     variable height [expr {$rows * $axlift::row}]
-    variable rows_of_cell $rows
     drc off
 
     # The kit's standard-cell devices are locked types in Magic; they
