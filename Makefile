@@ -2,7 +2,7 @@
 # Makefile: builds every view of the axlift library
 # ------------------------------------------------------------------
 
-CELLS    := axlift_lslh_1 axlift_iso0_1
+CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRC_DIR  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc
@@ -14,10 +14,21 @@ STAGE    := /usr/bin/time -f "stage %C: %e s, %M kB peak"
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all views layouts netlists rules test unit signoff clean
+# Characterisation and Liberty
+CHAR_CELLS := $(shell echo 'source char/cells.tcl; puts $$char::library' | tclsh)
+CORNERS    := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60 tt_025C_1v80_vddl1v80
+LIMITS     := signoff/axlift.limits.toml
+CHAR_CODE  := $(wildcard char/*.tcl)
+EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
+RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
+LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
+MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
+
+.PHONY: all views layouts netlists rules extracted char liberty models
+.PHONY: test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views liberty models
 
 views: layouts netlists rules
 
@@ -53,6 +64,31 @@ build/doc/well_rules.rst: doc/wellrules.tcl
 	tclsh doc/wellrules.tcl $(DRC_DIR)/sky130A_mr.drc $(DRC_DIR)/sky130A.lydrc $@
 
 # ------------------------------------------------------------------
+# Extraction, characterisation, Liberty and Verilog timing
+# ------------------------------------------------------------------
+
+extracted: $(EXTRACTED)
+char: $(RESULTS)
+liberty: $(LIBERTY)
+models: $(MODELS)
+
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract $(CONFIG) $*
+
+# One ngspice session for each cell and corner, one on each core
+.SECONDEXPANSION:
+build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice $(CHAR_CODE) $(LIMITS)
+	@$(STAGE) tclsh char/char.tcl $(subst /, ,$*)
+
+build/lib/axlift__%.lib: $(foreach cell,$(CHAR_CELLS),build/char/$(cell)/%/result.tcl) \
+                         $(CHAR_CELLS:%=lef/%.lef) $(CHAR_CODE) $(LIMITS)
+	tclsh char/liberty.tcl $*
+
+# Specify delays come from the tt Liberty
+build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specify.tcl
+	tclsh verilog/specify.tcl $*
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -61,16 +97,17 @@ build/doc/well_rules.rst: doc/wellrules.tcl
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	$(STAGE) signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-unit:
+unit: $(EXTRACTED)
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: views liberty models
 	signoff run $(CONFIG)
 
 clean:

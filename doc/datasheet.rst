@@ -105,8 +105,8 @@ n+ tap (LU.3). Each island therefore carries its own tap.
 4. Cells
 ========
 
-The library holds the eight cells below. Port names follow the kit. Two cells
-are built so far, and the others are planned.
+The library holds the eight cells below. Port names follow the kit. Three
+cells are built so far, and the others are planned.
 
 ===============  ======  ===============================  ======  =================  =======
 Cell             Height  Function                         VDDL    VPWR inputs        Status
@@ -115,7 +115,7 @@ Cell             Height  Function                         VDDL    VPWR inputs   
 axlift_lslh_1    double  X = A                            A                          built
 axlift_iso0_1    single  X = A & !SLEEP                           A, SLEEP           built
 axlift_lslh_2    double  X = A, twice the output drive    A                          planned
-axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP              planned
+axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP              built
 axlift_iso1_1    single  X = A | SLEEP                            A, SLEEP           planned
 axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                planned
 axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   planned
@@ -197,7 +197,88 @@ The cell is 6 single-height sites wide, 7.51 um2 against the specification's
 7.6 um2. Its ports follow the kit: A, SLEEP, VGND, VNB, VPB, VPWR and X.
 Every nfet is 0.65/0.15 um and every hvt pfet 1.00/0.15 um.
 
-6. Open items
+5.3 axlift_lsiso_1
+------------------
+
+The cell is 13 double-height sites wide, 32.53 um2 against the
+specification's 32.6 um2. It is the shifter of axlift_lslh_1 with a clamp to
+0. Its pull-ups are fed through hvt headers that SLEEP turns off, and X is
+NOR(N1, SLEEP), so while SLEEP is 1 no pull-up can fight a pull-down and X is
+held at VGND whatever A and VDDL do. Its ports are listed below.
+
+=====  =========  ======  ===========================================
+Port   Direction  Domain  Meaning
+=====  =========  ======  ===========================================
+A      input      VDDL    data, driven between VGND and VDDL
+SLEEP  input      VPWR    clamp enable, X = 0 while it is 1
+VDDL   inout      VDDL    island supply, met2 track over the island
+VGND   inout              ground, both lower and upper rails
+VPWR   inout              always-on supply, middle rail
+X      output     VPWR    A & !SLEEP
+=====  =========  ======  ===========================================
+
+The devices are listed below.
+
+======  =============  ==============  =================================
+Device  Type           W/L um          Role
+======  =============  ==============  =================================
+MPI     pfet_01v8      1.00/0.15       island inverter, in the island
+MNI     nfet_01v8      0.65/0.15       island inverter
+MN1     nfet_01v8      2 x 0.65/0.15   pull-down of N1, gate A
+MN2     nfet_01v8      2 x 0.65/0.15   pull-down of N2, gate AB
+MH1     pfet_01v8_hvt  0.42/0.15       header of MP1, gate SLEEP
+MP1     pfet_01v8_hvt  0.42/0.80       pull-up of N1, gate N2
+MH2     pfet_01v8_hvt  0.42/0.15       header of MP2 and MPO, gate SLEEP
+MP2     pfet_01v8_hvt  0.42/0.80       pull-up of N2, gate N1
+MPO     pfet_01v8_hvt  0.42/0.15       output NOR, gate N1
+MNO     nfet_01v8      0.65/0.15       output NOR, gate N1
+MNS     nfet_01v8      0.65/0.15       output NOR, gate SLEEP
+======  =============  ==============  =================================
+
+Its figures at each corner are given below. The sleep rows hold SLEEP at 1
+with VDDL at 0 V and with VDDL cut off while A moves, and report the larger.
+The last column drives A from a VDDL of VPWR + 0.20 V.
+
+=====================  ==============  ==========  ===========  ===========  =========
+Corner                 Lowest          Quiescent   X in sleep,  VPWR current Swing with
+                       switching       current     % of VPWR    in sleep,    VDDL above
+                       VDDL, V         max, nA                  nA           VPWR, %
+=====================  ==============  ==========  ===========  ===========  =========
+tt_025C_1v80           0.79            0.75        0.050        0.092        100
+ss_100C_1v60           0.76            0.87        0.080        0.059        100
+ss_n40C_1v60           0.86            0.65        0.073        0.110        100
+tt_025C_1v80_vddl1v80  0.79            0.75        0.083        0.083        100
+=====================  ==============  ==========  ===========  ===========  =========
+
+The specification bounds X in sleep at 10 % of VPWR, the VPWR current in
+sleep at 100 nA and the swing with VDDL above VPWR at no less than 90 %.
+Note that N1 or N2 floats while SLEEP is 1, so the pair is restored on wake,
+which draws the charge of the floating node from VPWR.
+
+6. Liberty and Verilog
+======================
+
+Liberty is written for each locked corner as lib/axlift__CORNER.lib by the
+characteriser in char/, from ngspice runs on the netlist that
+``signoff extract`` writes from the layout. Each corner's session loads the
+kit's combined models once and runs every point in one control block. The
+tables use the kit's 7 by 7 index (input slew 0.01 ns to 1.5 ns, load
+0.0005 pF to 0.161 pF) and its thresholds, 50 % for delay and 20 % and 80 % for
+slew, each taken on the pin's related rail, so a VDDL input switches at half
+of VDDL. The input is a straight ramp. voltage_map VDDL in each file is the
+corner's vddl from the specification's limits, 1.00 V at the first three
+corners and 1.80 V at tt_025C_1v80_vddl1v80, and the writer stops if the two
+differ. The files carry the level-shifter and isolation attributes that
+OpenSTA and OpenROAD read.
+
+The specify block of each Verilog model is generated from the tt Liberty and
+takes the middle entry of each delay table.
+
+In the characteriser's runs axlift_iso0_1 glitched X to between 24 % and 33 % of
+VPWR when SLEEP fell with A at 0, at the fastest input slew and the smallest
+load.
+
+7. Open items
 =============
 
 Every check that is not met yet is listed in signoff/pending, a row each with

@@ -239,3 +239,14 @@ lowest switching VDDL was 0.85 V at ss_n40C_1v60, 0.80 V at tt_025C_1v80 and
 the falling delay at VDDL = 0.90 V and ss_n40C_1v60 from 15 ns to 7.5 ns. The
 output pfet is 0.42 um wide, because each VPWR well piece holds one column of
 pull-ups in the 12 sites of the area goal.
+
+4.4 axlift_lsiso_1 clamps with headers
+--------------------------------------
+
+The pull-ups of axlift_lsiso_1 are fed through hvt headers that SLEEP turns
+off, and X is NOR(N1, SLEEP). While SLEEP is 1 no pull-up can fight a
+pull-down, whatever A and VDDL do, which is the crowbar path of case S1, and
+the clamp needs no inverter of SLEEP. In the schematic sweep at ss_n40C_1v60
+the headers left the lowest switching VDDL at 0.85 V with the 0.42/0.8 um
+pull-ups of axlift_lslh_1, against 0.88 V with 0.42/0.35 um pull-ups, so the
+long pull-ups were kept.

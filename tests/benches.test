@@ -540,5 +540,294 @@ test stall-input-3 {a netlist without the cell fails on the ngspice error} -body
     list $status $output $message
 } -match glob -result {1 {} {lslh_stall: ngspice: Error: unknown subckt: * (see */lslh_stall.log)}}
 
+# ------------------------------------------------------------------
+# axlift_lsiso_1: lowest switching VDDL
+# ------------------------------------------------------------------
+
+test lsiso-vmin-1 {a stand-in whose rising edge stops first} -body {
+    printed [runBench lsiso_vmin [case lsiso_rise_first.spice]]
+} -result {vddl_min_v 0.740}
+
+test lsiso-vmin-2 {a stand-in whose falling edge stops first} -body {
+    printed [runBench lsiso_vmin [case lsiso_fall_first.spice]]
+} -result {vddl_min_v 0.740}
+
+test lsiso-vmin-3 {a stand-in just past the 0.90 V limit reads above it} -body {
+    set figure [dict get [printed [runBench lsiso_vmin [case lsiso_past_limit.spice]]] vddl_min_v]
+    list $figure [expr {$figure > 0.90}]
+} -result {0.910 1}
+
+test lsiso-vmin-4 {a cell stuck at 0 fails at the start} -body {
+    lassign [runBench lsiso_vmin [case lsiso_stuck.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_vmin: axlift_lsiso_1 does not switch at the starting VDDL of 1.000 V (X is 0.000 V after the fall and 0.000 V after the rise)}}
+
+test lsiso-vmin-input-1 {a missing netlist fails} -body {
+    lassign [runBench lsiso_vmin [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_vmin: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test lsiso-vmin-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lsiso_vmin [case lsiso_rise_first.spice] PATH [fakePath garbled_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_vmin: unparsed figure line 'high_0 = 1.8E+0O'}}
+
+test lsiso-vmin-input-3 {a netlist without the cell fails on the ngspice error} -body {
+    lassign [runBench lsiso_vmin [case no_cell.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_vmin: ngspice: Error: unknown subckt: * (see */lsiso_vmin.log)}}
+
+# ------------------------------------------------------------------
+# axlift_lsiso_1: quiescent current
+# ------------------------------------------------------------------
+
+# The state that drew the most, from a run's last stderr line
+proc largestState {run} {
+    regexp {largest from (\S+) in state (\S+)$} [lindex $run 2] -> supply state
+    list $supply $state
+}
+
+test lsiso-iq-1 {VPWR draws more, in a sleep state} -body {
+    set run [runBench lsiso_iq [case lsiso_iq_vpwr.spice]]
+    list [format %.1f [dict get [printed $run] iq_max_na]] [largestState $run]
+} -result {150.0 {VPWR a1_s1_by_sleep}}
+
+test lsiso-iq-2 {VDDL draws more, in an awake state} -body {
+    set run [runBench lsiso_iq [case lsiso_iq_vddl.spice]]
+    list [format %.1f [dict get [printed $run] iq_max_na]] [largestState $run]
+} -result {150.0 {VDDL a1_s0_by_a}}
+
+test lsiso-iq-3 {101 nA reads above the 100 nA limit} -body {
+    set current [dict get [printed [runBench lsiso_iq [case lsiso_iq_past_limit.spice]]] iq_max_na]
+    list [expr {$current > 100}] [near $current 101 0.5]
+} -result {1 1}
+
+test lsiso-iq-4 {99 nA reads below it} -body {
+    set current [dict get [printed [runBench lsiso_iq [case lsiso_iq_below_limit.spice]]] iq_max_na]
+    list [expr {$current <= 100}] [near $current 99 0.5]
+} -result {1 1}
+
+test lsiso-iq-5 {the largest current is picked in either order of states and supplies} -setup {
+    set child [benchInterp lsiso_iq]
+} -body {
+    list [$child eval {largest_current {one {vpwr -2e-9 vddl 1e-9} two {vpwr 1e-9 vddl -3e-9}}}] \
+         [$child eval {largest_current {two {vddl -3e-9 vpwr 1e-9} one {vddl 1e-9 vpwr -2e-9}}}] \
+         [$child eval {largest_current {one {vpwr -3e-9 vddl 1e-9} two {vpwr 1e-9 vddl -2e-9}}}]
+} -cleanup {
+    interp delete $child
+} -result {{3.0 vddl two} {3.0 vddl two} {3.0 vpwr one}}
+
+test lsiso-iq-6 {a cell stuck at 0 fails in its first state} -body {
+    lassign [runBench lsiso_iq [case lsiso_stuck.spice]] status output message
+    list $status $output [lindex [split $message \n] end]
+} -result {1 {} {lsiso_iq: X is 0.000 V at the end of state a1_s0_by_a, not within 10 % of 1.8 V}}
+
+test lsiso-iq-7 {a cell that ignores SLEEP fails in the first sleep state} -body {
+    lassign [runBench lsiso_iq [case lsiso_no_clamp.spice]] status output message
+    list $status $output [lindex [split $message \n] end]
+} -result {1 {} {lsiso_iq: X is 1.800 V at the end of state a1_s1_by_sleep, not within 10 % of 0 V}}
+
+test lsiso-iq-input-1 {a missing netlist fails} -body {
+    lassign [runBench lsiso_iq [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_iq: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test lsiso-iq-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lsiso_iq [case lsiso_iq_vpwr.spice] PATH [fakePath lsiso_garbled_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_iq: unparsed figure line 'current_vpwr_a1_s0_by_a = -1.01605E-1I'}}
+
+test lsiso-iq-input-3 {an unset corner VDDL fails} -body {
+    lassign [runBench lsiso_iq [case lsiso_iq_vpwr.spice] VDDL {}] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_iq: SIGNOFF_VDDL is not set}}
+
+# The schematic at tt, 25 C, netlisted afresh from xschem/ into the
+# scratch folder. Only the awake states are compared: in sleep N1 or
+# N2 floats, and 100 ns after the edge its decay still outweighs the
+# leakage that .op finds.
+proc lsisoSchematic {} {
+    if {[info exists ::lsisoNetlist]} {
+        return $::lsisoNetlist
+    }
+    set work [file join $::scratch lsiso_schematic]
+    file mkdir [file join $work home]
+    file copy [file join $::root xschem] $work
+    set here [pwd]
+    cd $work
+    try {
+        exec env HOME=[file join $work home] [info nameofexecutable] xschem/netlist.tcl axlift_lsiso_1 2>@1
+    } finally {
+        cd $here
+    }
+    set ::lsisoNetlist [file join $work build spice axlift_lsiso_1.spice]
+}
+
+test lsiso-iq-op-1 {awake quiescent currents of the schematic match .op} -setup {
+    set header [file join $scratch lsiso_tt_header.spice]
+    set channel [open $header w]
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25"
+    close $channel
+    set netlist [lsisoSchematic]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [runFolder]
+} -body {
+    set run [runBench lsiso_iq $netlist HEADER $header]
+    set transient {}
+    foreach line [split [lindex $run 2] \n] {
+        if {[regexp {^lsiso_iq: (a[01]_s0_by_a) from (VPWR|VDDL), (\S+) nA$} $line -> state supply value]} {
+            dict set transient [string range $state 0 1]_[string tolower $supply] $value
+        }
+    }
+    set text [spice::run lsiso_operating_point [string map [list @HEADER@ $header @NETLIST@ $netlist] {* operating-point supply currents of axlift_lsiso_1
+.include "@HEADER@"
+.include "@NETLIST@"
+Vpwr   VPWR   0  1.8
+Vvddl  VDDL   0  1.0
+Va     A      0  1.0
+Vsleep SLEEP  0  0
+Xdut   A SLEEP VDDL 0 VPWR X  axlift_lsiso_1
+.control
+set num_threads=1
+op
+let vpwr_a1 = -i(vpwr)
+let vddl_a1 = -i(vvddl)
+echo "op_a1_vpwr = $&vpwr_a1"
+echo "op_a1_vddl = $&vddl_a1"
+destroy all
+alter va dc = 0
+op
+let vpwr_a0 = -i(vpwr)
+let vddl_a0 = -i(vvddl)
+echo "op_a0_vpwr = $&vpwr_a0"
+echo "op_a0_vddl = $&vddl_a0"
+destroy all
+.endc
+.end
+}]]
+    set reference [spice::figures $text {op_a1_vpwr op_a1_vddl op_a0_vpwr op_a0_vddl}]
+    set ratios {}
+    foreach key {a0_vpwr a0_vddl a1_vpwr a1_vddl} {
+        set operating [expr {[dict get $reference op_$key] * 1e9}]
+        lappend ratios $key [near [expr {[dict get $transient $key] / $operating}] 1 0.02]
+    }
+    return $ratios
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {a0_vpwr 1 a0_vddl 1 a1_vpwr 1 a1_vddl 1}
+
+# ------------------------------------------------------------------
+# axlift_lsiso_1: clamp with VDDL switched off
+# ------------------------------------------------------------------
+
+proc sleepFigures {netlist} {
+    set figures [printed [runBench lsiso_sleep [case $netlist]]]
+    list [format %.2f [dict get $figures x_pct]] [format %.1f [dict get $figures iq_vpwr_na]]
+}
+
+test lsiso-sleep-1 {a clean clamp reads 0 % and 0 nA} -body {
+    sleepFigures lsiso_sleep_clean.spice
+} -result {0.00 0.0}
+
+test lsiso-sleep-2 {VDDL at 0 V is the worse case} -body {
+    sleepFigures lsiso_sleep_zero_worse.spice
+} -result {12.00 150.0}
+
+test lsiso-sleep-3 {floating VDDL is the worse case} -body {
+    sleepFigures lsiso_sleep_float_worse.spice
+} -result {12.00 150.0}
+
+test lsiso-sleep-4 {10.1 % and 101 nA read above their limits} -body {
+    lassign [sleepFigures lsiso_sleep_past_limit.spice] share current
+    list $share [expr {$share > 10}] $current [expr {$current > 100}]
+} -result {10.10 1 101.0 1}
+
+test lsiso-sleep-5 {a fault that shows only while A is high is found} -body {
+    sleepFigures lsiso_sleep_a_high.spice
+} -result {20.00 200.0}
+
+test lsiso-sleep-6 {a cell that ignores SLEEP reads X at VPWR} -body {
+    sleepFigures lsiso_no_clamp.spice
+} -result {100.00 0.0}
+
+test lsiso-sleep-7 {a cell stuck at 0 fails before SLEEP rises} -body {
+    lassign [runBench lsiso_sleep [case lsiso_stuck.spice]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_sleep: X of the zero instance is 0.000 V before SLEEP rises, not at VPWR of 1.8 V}}
+
+test lsiso-sleep-input-1 {a missing netlist fails} -body {
+    lassign [runBench lsiso_sleep [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_sleep: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test lsiso-sleep-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lsiso_sleep [case lsiso_sleep_clean.spice] PATH [fakePath lsiso_garbled_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_sleep: unparsed figure line 'zero_top = 8.8227E-O4'}}
+
+test lsiso-sleep-input-3 {a netlist without the cell fails on the ngspice error} -body {
+    lassign [runBench lsiso_sleep [case no_cell.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_sleep: ngspice: Error: unknown subckt: * (see */lsiso_sleep.log)}}
+
+# ------------------------------------------------------------------
+# axlift_lsiso_1: VDDL above VPWR
+# ------------------------------------------------------------------
+
+# A stand-in's delay is about half its ramp, so 2 ns and 4 ns ramps
+# read within 0.1 ns of 1 ns and 2 ns, and a swapped edge would read
+# the other.
+proc aboveFigures {netlist args} {
+    printed [runBench lsiso_above [case $netlist] {*}$args]
+}
+
+test lsiso-above-1 {a fast rise and a slow fall keep their own delays} -body {
+    set figures [aboveFigures lsiso_rise_fast.spice]
+    list [dict get $figures swing_pct] \
+         [near [dict get $figures delay_rise_ns] 1.0 0.1] [near [dict get $figures delay_fall_ns] 2.0 0.1]
+} -result {100.00 1 1}
+
+test lsiso-above-2 {a slow rise and a fast fall keep their own delays} -body {
+    set figures [aboveFigures lsiso_fall_fast.spice]
+    list [dict get $figures swing_pct] \
+         [near [dict get $figures delay_rise_ns] 2.0 0.1] [near [dict get $figures delay_fall_ns] 1.0 0.1]
+} -result {100.00 1 1}
+
+test lsiso-above-3 {a swing of 89 % reads below the 90 % limit} -body {
+    set swing [dict get [printed [runBench lsiso_above [case lsiso_swing_89.spice]]] swing_pct]
+    list $swing [expr {$swing < 90}]
+} -result {89.00 1}
+
+test lsiso-above-4 {a swing of 91 % reads above it} -body {
+    set swing [dict get [printed [runBench lsiso_above [case lsiso_swing_91.spice]]] swing_pct]
+    list $swing [expr {$swing >= 90}]
+} -result {91.00 1}
+
+test lsiso-above-5 {VDDL is VPWR plus 0.20 V, whatever the corner's vddl} -body {
+    list [dict get [aboveFigures lsiso_above_1v90.spice VDDL 1.0] swing_pct] \
+         [dict get [aboveFigures lsiso_above_1v90.spice VDD 1.6 VDDL 1.8] swing_pct]
+} -result {100.00 0.00}
+
+test lsiso-above-6 {a cell stuck at 0 reads no swing and no delays} -body {
+    lassign [runBench lsiso_above [case lsiso_stuck.spice]] status output message
+    list $status $output [lindex [split $message \n] 0]
+} -result {0 {swing_pct = 0.00} {lsiso_above: X is 0.000 V after the fall and 0.000 V after the rise, so no delay is measured}}
+
+test lsiso-above-input-1 {a missing netlist fails} -body {
+    lassign [runBench lsiso_above [file join $scratch absent.spice]] status output message
+    list $status $output $message
+} -match glob -result {1 {} {lsiso_above: SIGNOFF_NETLIST names */absent.spice, which is no readable file}}
+
+test lsiso-above-input-2 {garbled ngspice output fails} -body {
+    lassign [runBench lsiso_above [case lsiso_rise_fast.spice] PATH [fakePath lsiso_garbled_ngspice.sh]] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_above: unparsed figure line 'high = 1.8E+0O'}}
+
+test lsiso-above-input-3 {a corner VDD with a unit fails} -body {
+    lassign [runBench lsiso_above [case lsiso_rise_fast.spice] VDD 1.8V] status output message
+    list $status $output $message
+} -result {1 {} {lsiso_above: SIGNOFF_VDD is '1.8V', which is no number of volts}}
+
 file delete -force $scratch
 cleanupTests

@@ -1,0 +1,305 @@
+# ------------------------------------------------------------------
+# cells.tcl: cell table of the combinational cells
+# ------------------------------------------------------------------
+
+namespace eval char {
+    variable cells [dict create]
+
+    # Cells that the Liberty holds, in its order. axlift_lsiso_1 has its
+    # entry below and joins the list once its layout is extracted.
+    variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1}
+}
+
+proc char::cell {name body} {
+    variable cells
+    dict set cells $name $body
+}
+
+# ------------------------------------------------------------------
+# Entries
+# ------------------------------------------------------------------
+
+# supplies:   port {pg_type level}, level being vdd, a corner parameter or 0
+# pins:       input {input rail}, output {output rail function power_down}
+# arcs:       {from to side_states}, every side state that sensitises it;
+#             an arc from the only input has the one empty state {}
+# quiet:      input {side_state} in which it moves and the output stays
+# shifter:    type, data pin and enable pin of a level shifter
+# isolation:  enable and data pins of an isolation cell
+# window:     ns that each edge is given to settle
+
+char::cell axlift_lslh_1 {
+    ports    {A VDDL VGND VPWR X}
+    supplies {
+        VPWR {primary_power  vdd}
+        VDDL {primary_power  vddl}
+        VGND {primary_ground 0}
+    }
+    pins {
+        A {input  VDDL}
+        X {output VPWR A {!VDDL + !VPWR + VGND}}
+    }
+    arcs {
+        {A X {{}}}
+    }
+    quiet    {}
+    shifter  {type LH data A}
+    window   40
+}
+
+char::cell axlift_iso0_1 {
+    ports    {A SLEEP VGND VNB VPB VPWR X}
+    supplies {
+        VPWR {primary_power  vdd}
+        VGND {primary_ground 0}
+        VPB  {nwell          vdd}
+        VNB  {pwell          0}
+    }
+    pins {
+        A     {input  VPWR}
+        SLEEP {input  VPWR}
+        X     {output VPWR A&!SLEEP {!VPWR + VGND}}
+    }
+    arcs {
+        {A     X {{SLEEP 0}}}
+        {SLEEP X {{A 1}}}
+    }
+    quiet {
+        A     {SLEEP 1}
+        SLEEP {A 0}
+    }
+    isolation {enable SLEEP data A}
+    window    40
+}
+
+# The clamp holds X at 0 in sleep whatever VDDL does, so VDDL is left
+# out of its power-down function.
+char::cell axlift_lsiso_1 {
+    ports    {A SLEEP VDDL VGND VPWR X}
+    supplies {
+        VPWR {primary_power  vdd}
+        VDDL {primary_power  vddl}
+        VGND {primary_ground 0}
+    }
+    pins {
+        A     {input  VDDL}
+        SLEEP {input  VPWR}
+        X     {output VPWR A&!SLEEP {!VPWR + VGND}}
+    }
+    arcs {
+        {A     X {{SLEEP 0}}}
+        {SLEEP X {{A 1}}}
+    }
+    quiet {
+        A     {SLEEP 1}
+        SLEEP {A 0}
+    }
+    shifter   {type LH data A enable SLEEP}
+    isolation {enable SLEEP data A}
+    window    40
+}
+
+# ------------------------------------------------------------------
+# Access and checks
+# ------------------------------------------------------------------
+
+proc char::entry {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "$name is not in the cell table (it has [join [dict keys $cells] {, }])"
+    }
+    set entry [dict get $cells $name]
+    check_entry $name $entry
+    return $entry
+}
+
+proc char::inputs {entry} {
+    set found {}
+    dict for {pin fields} [dict get $entry pins] {
+        if {[lindex $fields 0] eq "input"} {
+            lappend found $pin
+        }
+    }
+    return $found
+}
+
+proc char::outputs {entry} {
+    set found {}
+    dict for {pin fields} [dict get $entry pins] {
+        if {[lindex $fields 0] eq "output"} {
+            lappend found $pin
+        }
+    }
+    return $found
+}
+
+proc char::rail {entry pin} {
+    lindex [dict get $entry pins $pin] 1
+}
+
+proc char::function {entry pin} {
+    lindex [dict get $entry pins $pin] 2
+}
+
+# Enable pins of the shifter and isolation keys
+proc char::enables {entry} {
+    set found {}
+    foreach key {shifter isolation} {
+        if {[dict exists $entry $key enable]} {
+            set pin [dict get $entry $key enable]
+            if {$pin ni $found} {
+                lappend found $pin
+            }
+        }
+    }
+    return $found
+}
+
+# Level at which an enable pin holds every output whatever the other
+# inputs do
+proc char::asserted {entry pin} {
+    set others [lsearch -all -inline -not -exact [inputs $entry] $pin]
+    set levels {}
+    foreach level {0 1} {
+        set held 1
+        foreach output [outputs $entry] {
+            set values {}
+            foreach state [logic::states $others] {
+                set value [logic::value [function $entry $output] [dict merge $state [dict create $pin $level]]]
+                if {$value ni $values} {
+                    lappend values $value
+                }
+            }
+            if {[llength $values] > 1} {
+                set held 0
+            }
+        }
+        if {$held} {
+            lappend levels $level
+        }
+    }
+    if {[llength $levels] != 1} {
+        error "enable pin $pin holds the outputs at [expr {$levels eq {} ? "neither level" : "both levels"}]"
+    }
+    return [lindex $levels 0]
+}
+
+# Level of an input before the first edge of its runs. An enable pin
+# starts asserted, at the operating point, so that its release is
+# measured from the state that a long assertion leaves. A node that
+# floats while the pin is asserted (N1 of lsiso_1) has by then leaked
+# to its own level and is recharged on release, whereas a run that
+# asserts the pin first leaves the node where the edge put it.
+proc char::start_level {entry pin} {
+    expr {$pin in [enables $entry] ? [asserted $entry $pin] : 0}
+}
+
+# The entry must agree with itself and with its function: ports are
+# exactly its supplies and pins, each side state sensitises its arc,
+# and an arc lists every state that does.
+proc char::check_entry {name entry} {
+    foreach key {ports supplies pins arcs quiet window} {
+        if {![dict exists $entry $key]} {
+            error "$name: the cell table gives no $key"
+        }
+    }
+    set supplies [dict keys [dict get $entry supplies]]
+    set named [concat $supplies [dict keys [dict get $entry pins]]]
+    if {[lsort $named] ne [lsort [dict get $entry ports]]} {
+        error "$name: ports [dict get $entry ports] are not its supplies and pins ($named)"
+    }
+    dict for {port fields} [dict get $entry supplies] {
+        if {[llength $fields] != 2 || [lindex $fields 0] ni {primary_power primary_ground nwell pwell}} {
+            error "$name: supply $port is not {pg_type level}"
+        }
+    }
+
+    set inputs [inputs $entry]
+    set outputs [outputs $entry]
+    dict for {pin fields} [dict get $entry pins] {
+        set rail [lindex $fields 1]
+        if {$rail ni $supplies || [lindex [dict get $entry supplies $rail] 0] ne "primary_power"} {
+            error "$name: pin $pin is related to $rail, which is no primary supply of the cell"
+        }
+        if {[lindex $fields 0] eq "output"} {
+            if {[llength $fields] != 4} {
+                error "$name: output $pin is not {output rail function power_down}"
+            }
+            foreach used [logic::names [lindex $fields 2]] {
+                if {$used ni $inputs} {
+                    error "$name: the function of $pin names $used, which is no input"
+                }
+            }
+        } elseif {[lindex $fields 0] ne "input" || [llength $fields] != 2} {
+            error "$name: pin $pin is neither {input rail} nor an output"
+        }
+    }
+    if {$inputs eq {} || $outputs eq {}} {
+        error "$name: a combinational cell needs inputs and outputs"
+    }
+
+    foreach arc [dict get $entry arcs] {
+        if {[llength $arc] != 3} {
+            error "$name: arc '$arc' is not {from to side_states}"
+        }
+        lassign $arc from to states
+        if {$from ni $inputs || $to ni $outputs} {
+            error "$name: arc $from to $to does not run from an input to an output"
+        }
+        set function [function $entry $to]
+        set others [lsearch -all -inline -not -exact $inputs $from]
+        foreach state $states {
+            if {[lsort [dict keys $state]] ne [lsort $others]} {
+                error "$name: side state {$state} of arc $from to $to does not set exactly [join $others {, }]"
+            }
+            if {[logic::effect $function $from $state] == 0} {
+                error "$name: side state {$state} does not let $from move $to"
+            }
+        }
+        foreach state [logic::states $others] {
+            if {[logic::effect $function $from $state] != 0 && ![has_state $states $state]} {
+                error "$name: arc $from to $to leaves out side state {$state}, in which $from moves $to"
+            }
+        }
+    }
+    dict for {pin state} [dict get $entry quiet] {
+        if {$pin ni $inputs} {
+            error "$name: quiet state of $pin, which is no input"
+        }
+        foreach output $outputs {
+            set others [lsearch -all -inline -not -exact $inputs $pin]
+            if {[lsort [dict keys $state]] ne [lsort $others]} {
+                error "$name: quiet state {$state} of $pin does not set exactly [join $others {, }]"
+            }
+            if {[logic::effect [function $entry $output] $pin $state] != 0} {
+                error "$name: in quiet state {$state}, $pin moves $output"
+            }
+        }
+    }
+    foreach pin [enables $entry] {
+        if {$pin ni $inputs} {
+            error "$name: enable pin $pin is no input"
+        }
+        if {[catch {asserted $entry $pin} message]} {
+            error "$name: $message"
+        }
+    }
+    if {![string is double -strict [dict get $entry window]] || [dict get $entry window] <= 0} {
+        error "$name: window must be a number of ns above 0"
+    }
+}
+
+proc char::has_state {states wanted} {
+    foreach state $states {
+        set same 1
+        dict for {pin level} $wanted {
+            if {![dict exists $state $pin] || [dict get $state $pin] != $level} {
+                set same 0
+            }
+        }
+        if {$same && [dict size $state] == [dict size $wanted]} {
+            return 1
+        }
+    }
+    return 0
+}

@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------
+* lsiso_rise_fast.spice: X rises in about 1 ns and falls in about 2 ns
+* ------------------------------------------------------------------
+
+.include lsiso_cell.spice
+
+.subckt axlift_lsiso_1 A SLEEP VDDL VGND VPWR X
+Xcell A SLEEP VDDL VGND VPWR X lsiso_cell up=2n down=4n
+.ends
