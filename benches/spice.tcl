@@ -2,28 +2,16 @@
 # spice.tcl: ngspice runs and figures for the Tcl benches
 # ------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char ngspice.tcl]
+
 namespace eval spice {
     # Share of VPWR within which an output counts as at its rail
     variable band 0.1
 
-    # ngspice lines that void a run. A failed .measure is among them
-    # because ngspice goes on with whatever the name held before.
-    variable faults {
-        {^\s*(Error|ERROR|Fatal|FATAL)\M}
-        {^\s*[Ee]rror:}
-        {[Ff]ailed!\s*$}
-        {Timestep too small}
-        {simulation\(s\) aborted}
-        {[Ww]arning from checkvalid}
-        {no such (vector|variable)}
-        {Could not find|Unable to open|[Cc]an't open|[Cc]annot open}
-        {is not a valid .* line}
-        {Too (few|many) parameters}
-        {[Uu]ndefined parameter}
-        {[Uu]nknown (subckt|model|device)}
-    }
-
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # The lines that void a run, and the form of a number, are the
+    # characteriser's, so that both read ngspice alike.
+    variable faults $::char::ngspice::faults
+    variable number $::char::ngspice::number
 }
 
 # ------------------------------------------------------------------
@@ -106,8 +94,8 @@ proc spice::run {name deck} {
         cd $here
     }
 
-    set text [read_file $log]
-    append text \n [read_file $errors]
+    set text [char::ngspice::read_text $log]
+    append text \n [char::ngspice::read_text $errors]
     foreach line [split $text \n] {
         foreach pattern $faults {
             if {[regexp -- $pattern $line]} {
@@ -122,16 +110,6 @@ proc spice::run {name deck} {
         }
         error "ngspice did not run: $message"
     }
-    return $text
-}
-
-proc spice::read_file {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -15,11 +15,11 @@ the kit's cells.
 2. Findings on the plan
 =======================
 
-The plan was reviewed before any design work, by reviewers who had no part in
-it and who worked each failing case through to a figure. All nine findings
-were accepted and the plan was changed. At this step axlift_lslh_1 and
-axlift_iso0_1 are signed off at the four corners, and the last column of the
-table below tells whether each covering test exists yet.
+Each finding below came from a failing case worked through the plan to a
+figure before any design work. All nine were accepted and the plan was
+changed. axlift_lslh_1, axlift_iso0_1 and axlift_lsiso_1 are now built and
+pass their checks at the four corners, and the last column of the table below
+tells whether each covering test exists yet.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -55,7 +55,8 @@ table below tells whether each covering test exists yet.
        worst corner.
      - logic at every corner. Lowest switching VDDL row of each shifter.
        Arcs.
-     - logic, row of lslh_1: yes. Rows of the other shifters, arcs: not yet.
+     - logic, arcs, rows of lslh_1 and lsiso_1: yes. Rows of lslh_2 and
+       lsdff_1: not yet.
    * - R3
      - VDDL above the floor was never characterised.
      - The pair falls in 1.48 ns at VDDL = 0.90 V and in 0.29 ns at
@@ -67,7 +68,8 @@ table below tells whether each covering test exists yet.
        VPWR.
      - logic and arcs at the fourth corner. Hold row of lsdff_1. Bench with
        VDDL above VPWR.
-     - logic: yes. Arcs, hold row, bench: not yet.
+     - logic, arcs, bench with VDDL above VPWR (lsiso_1): yes. Hold row: not
+       yet.
    * - R4
      - A floating cut gate is no reliable fault.
      - With the pull-up gate on the complementary side cut and left
@@ -203,9 +205,10 @@ was run at its shortest bench, and its outcome is entered here.
        is characterised and re-simulated at 0.90 V and its arcs pass. It
        then holds the slowest arcs from VDDL inputs instead of the fastest,
        and the minimum delay and hold taken from it are optimistic.
-     - Not built yet. The characteriser is to write voltage_map VDDL from
-       each corner's vddl in the locked limits and to stop when the two
-       differ. The Liberty items stand in the open list.
+     - Fixed. The characteriser writes voltage_map VDDL from each corner's
+       vddl in the locked limits, reads it back from the file it wrote, and
+       stops when the two differ; a unit test with results made at 0.90 V
+       must fail. The file of the fourth corner states 1.80 V.
 
 4. Departures from the plan
 ===========================

@@ -10,8 +10,8 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, and the well-rule table |
-| `make test` | builds the views, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
+| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, and the Verilog models with their specify delays |
+| `make test` | builds the views and the Liberty, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
 
