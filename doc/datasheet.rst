@@ -186,7 +186,8 @@ current at 100 nA and the area at 30.1 um2.
 Note that the pair stalls in contention when A changes while VDDL has sagged
 below the lowest switching VDDL. With VDDL held at 0.80 V, the stall rows of
 the same run measured 5.8 uA from VPWR for 571 us after an edge of A at
-ss_n40C_1v60, and no stall at the other corners. The cell has no SLEEP pin,
+ss_n40C_1v60, and the current fell below 100 nA within 0.2 us at the
+other corners. The cell has no SLEEP pin,
 so its input must stay still while VDDL is below 0.90 V, or the path must use
 axlift_lsiso_1. These rows are printed and gate nothing.
 
