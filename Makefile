@@ -16,8 +16,8 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 # Characterisation and Liberty
 CHAR_CELLS := $(shell echo 'source char/cells.tcl; puts $$char::library' | tclsh)
-CORNERS    := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60 tt_025C_1v80_vddl1v80
 LIMITS     := signoff/axlift.limits.toml
+CORNERS    := $(shell echo 'source char/corners.tcl; puts [dict keys [char::corners::read $(LIMITS)]]' | tclsh)
 CHAR_CODE  := $(wildcard char/*.tcl)
 EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
 RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
