@@ -42,7 +42,8 @@ netlists: $(NETLISTS)
 build/gds/%.gds: cells/%.tcl cells/template.tcl cells/build.tcl
 	@mkdir -p build/log
 	$(MAGIC) cells/build.tcl $* build > build/log/$*.magic.log 2>&1 \
-	    || { tail -20 build/log/$*.magic.log; exit 1; }
+	    || { rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef; \
+	         tail -20 build/log/$*.magic.log; exit 1; }
 	@grep "build.tcl:" build/log/$*.magic.log
 	@test -s build/mag/$*.mag && test -s build/lef/$*.lef
 

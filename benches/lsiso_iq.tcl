@@ -73,7 +73,7 @@ echo "x_@STATE@ = $&out_@STATE@"
     set stop [expr {$first_ns + $k * $period_ns}]
 
     return [string map [list \
-        @HEADER@ $header @NETLIST@ $netlist @VPWR@ $vpwr @VDDL@ $vddl \
+        @HEADER@ $header @NETLIST@ $netlist @VPWR@ $vpwr @VDDL@ $vddl @GMIN@ $spice::leak_gmin \
         @DRIVE@ [drive a] @SLEEP@ [drive sleep] @LOAD@ $load_f @STOP@ ${stop}n \
         @MEASURES@ [string trimright $measures]] \
 {* lsiso_iq: quiescent supply currents of axlift_lsiso_1
@@ -95,6 +95,7 @@ set num_threads=1
 * Gear, because trapezoidal ringing in the supply currents is far
 * larger than the leakage that is averaged here
 option method=gear
+option gmin=@GMIN@
 tran 100p @STOP@
 @MEASURES@
 destroy all

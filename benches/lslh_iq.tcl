@@ -31,7 +31,7 @@ proc iq_deck {header netlist vpwr vddl} {
         $rise_ns [expr {$rise_ns + $edge_ns}] $fall_ns [expr {$fall_ns + $edge_ns}]]
 
     return [string map [list \
-        @HEADER@ $header @NETLIST@ $netlist @VPWR@ $vpwr @VDDL@ $vddl \
+        @HEADER@ $header @NETLIST@ $netlist @VPWR@ $vpwr @VDDL@ $vddl @GMIN@ $spice::leak_gmin \
         @DRIVE@ $drive @LOAD@ $load_f @STOP@ ${a0_to}n \
         @A1FROM@ ${a1_from}n @A1TO@ ${a1_to}n @A0FROM@ ${a0_from}n @A0TO@ ${a0_to}n] \
 {* lslh_iq: quiescent supply currents of axlift_lslh_1
@@ -51,6 +51,7 @@ set num_threads=1
 * Gear, because trapezoidal ringing in the supply currents is far
 * larger than the leakage that is averaged here
 option method=gear
+option gmin=@GMIN@
 tran 100p @STOP@
 meas tran vpwr_a1 avg i(vpwr) from=@A1FROM@ to=@A1TO@
 meas tran vddl_a1 avg i(vvddl) from=@A1FROM@ to=@A1TO@

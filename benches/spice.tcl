@@ -10,8 +10,9 @@ namespace eval spice {
 
     # The lines that void a run, and the form of a number, are the
     # characteriser's, so that both read ngspice alike.
-    variable faults $::char::ngspice::faults
-    variable number $::char::ngspice::number
+    variable faults    $::char::ngspice::faults
+    variable number    $::char::ngspice::number
+    variable leak_gmin $::char::ngspice::leak_gmin
 }
 
 # ------------------------------------------------------------------
@@ -144,4 +145,25 @@ proc spice::figures {text names} {
         }
     }
     return $found
+}
+
+# ------------------------------------------------------------------
+# Step convergence
+# ------------------------------------------------------------------
+
+# A figure of a run agrees with the same figure at a five times smaller
+# step when the two lie within the share tolerance of the finer one, or
+# within floor of each other where both are near zero.
+proc spice::agree {name coarse fine tolerance {floor 0}} {
+    foreach value [list $coarse $fine $tolerance $floor] {
+        if {![is_number $value]} {
+            error "$name: '$value' is no number"
+        }
+    }
+    set distance [expr {abs($coarse - $fine)}]
+    if {$distance > $tolerance * abs($fine) && $distance > $floor} {
+        error [format "%s is %g at the bench's step and %g at a five times smaller one" \
+            $name $coarse $fine]
+    }
+    return 1
 }

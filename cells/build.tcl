@@ -7,19 +7,66 @@
 set here [file dirname [file normalize [info script]]]
 set arguments [lrange $argv end-1 end]
 lassign $arguments cell outdir
+set technology sky130A
+
+# A failed build leaves none of its views behind, so that a later make
+# never takes a partial view for a built one.
+proc fail {message} {
+    global cell outdir
+    foreach {folder extension} {mag mag gds gds lef lef} {
+        file delete -force [file join $outdir $folder $cell.$extension]
+    }
+    puts stderr "build.tcl: $cell: $message"
+    exit 1
+}
+
 if {$cell eq "" || ![file exists [file join $here $cell.tcl]]} {
     puts stderr "build.tcl: no source cells/$cell.tcl"
     exit 1
 }
+
+# Without its startup file Magic runs on its minimum technology, and
+# writes empty GDS and pinless LEF with no error.
+if {[tech name] ne $technology} {
+    fail "Magic loaded technology '[tech name]', not $technology; check that PDK_ROOT holds sky130A and its magicrc"
+}
+
+# ------------------------------------------------------------------
+# Paint and write
+# ------------------------------------------------------------------
 
 if {[catch {
     source [file join $here template.tcl]
     source [file join $here $cell.tcl]
     $cell $outdir
 } message]} {
-    puts stderr "build.tcl: $cell: $message\n$::errorInfo"
-    exit 1
+    fail "$message\n$::errorInfo"
 }
+
+# ------------------------------------------------------------------
+# Written views
+# ------------------------------------------------------------------
+
+foreach folder {mag gds lef} {
+    set path [file join $outdir $folder $cell.$folder]
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "Magic wrote no $folder view $path"
+    }
+}
+
+# Every port of the cell must come out as a LEF pin
+set channel [open [file join $outdir lef $cell.lef] r]
+set lef [read $channel]
+close $channel
+foreach port $axlift::port_order {
+    if {![regexp -line "^\\s*PIN $port\\s*$" $lef]} {
+        fail "the LEF has no pin $port"
+    }
+}
+
+# ------------------------------------------------------------------
+# Magic DRC
+# ------------------------------------------------------------------
 
 # Magic's own rule count, for the log only; sign-off runs both decks.
 drc on

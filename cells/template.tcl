@@ -40,9 +40,18 @@ proc axlift::box {x0 y0 x1 y1} {
     magic::box values {*}$coords
 }
 
+# Magic paints an unknown layer as nothing, with only a message, so the
+# name is checked first.
+proc axlift::layer {name} {
+    if {[magic::tech layers $name] eq ""} {
+        error "axlift: unknown layer '$name' in cell $axlift::cell (technology [magic::tech name])"
+    }
+    return $name
+}
+
 proc axlift::rect {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
-    magic::paint $layer
+    magic::paint [layer $layer]
 }
 
 # ------------------------------------------------------------------
@@ -177,7 +186,7 @@ proc axlift::make_ports {} {
                 continue
             }
             box $x0 $y0 $x1 $y1
-            magic::label $name c $layer
+            magic::label $name c [layer $layer]
 
             # Magic makes a port of the one label under the box, so the
             # box shrinks to the label's lower-left corner.

@@ -17,11 +17,6 @@ namespace eval char {
     variable lead  1.0
     variable guard 0.01
 
-    # Leakage is the operating point of each state. The default gmin of
-    # 1e-12 S across every junction would pass as leakage at the cold
-    # corner, where the devices leak far less.
-    variable leak_gmin 1e-15
-
     # Largest time step as a share of the window
     variable steps 40
 
@@ -304,7 +299,7 @@ proc char::describe {run} {
 
 proc char::deck {name entry corner plan netlist models} {
     variable options
-    variable leak_gmin
+    set leak_gmin $ngspice::leak_gmin
     set supplies [supply_levels $entry $corner]
     set section [dict get $corner process]
     set lines [list \

@@ -22,6 +22,11 @@ namespace eval char::ngspice {
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
+    # Leakage and quiescent currents. The default gmin of 1e-12 S across
+    # every junction would pass as leakage at the cold corner, where the
+    # devices leak far less.
+    variable leak_gmin 1e-15
+
     # ngspice reads this from the folder that it starts in
     variable init {
         set ngbehavior=hsa

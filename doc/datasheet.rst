@@ -33,9 +33,10 @@ VDDL does.
 1.2 Corners
 -----------
 
-The cells are signed off at the four corners below. The first three hold VDDL
-at its floor of 1.00 V, and the fourth gives minimum delay and hold with VDDL
-equal to VPWR.
+The cells are signed off at the six corners below. The first three hold VDDL
+at its floor of 1.00 V and give setup and the lowest switching VDDL. The last
+three hold VDDL at 1.80 V, where inputs from the island are fastest, and give
+minimum delay and hold.
 
 =====================  ======  ===========  ======  ======
 Corner                 Models  Temperature  VPWR    VDDL
@@ -44,11 +45,16 @@ tt_025C_1v80           tt      25 C         1.80 V  1.00 V
 ss_100C_1v60           ss      100 C        1.60 V  1.00 V
 ss_n40C_1v60           ss      -40 C        1.60 V  1.00 V
 tt_025C_1v80_vddl1v80  tt      25 C         1.80 V  1.80 V
+ss_100C_1v60_vddl1v80  ss      100 C        1.60 V  1.80 V
+ss_n40C_1v60_vddl1v80  ss      -40 C        1.60 V  1.80 V
 =====================  ======  ===========  ======  ======
 
 A DCVS pair is a ratioed circuit and is weakest at ss and -40 C, not at the
-usual slow corner of ss and 100 C. Every level-shifting cell must still switch with VDDL at 0.90 V at each
-of the first three corners.
+usual slow corner of ss and 100 C. Every level-shifting cell must still switch
+with VDDL at 0.90 V at each of the first three corners. At the two ss corners
+with VDDL at 1.80 V, VDDL lies 0.20 V above VPWR, and a clock path at VPWR
+meets data from the island at full gate drive, which is the worst case for
+hold.
 
 2. Cell template
 ================

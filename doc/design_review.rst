@@ -18,7 +18,7 @@ the kit's cells.
 Each finding below came from a failing case worked through the plan to a
 figure before any design work. All nine were accepted and the plan was
 changed. axlift_lslh_1, axlift_iso0_1 and axlift_lsiso_1 are now built and
-pass their checks at the four corners, and the last column of the table below
+pass their checks at the six corners, and the last column of the table below
 tells whether each covering test exists yet.
 
 .. list-table:: Findings on the plan
@@ -63,10 +63,11 @@ tells whether each covering test exists yet.
        VDDL = VPWR, so hold from floor-only Liberty is optimistic. VDDL of
        1.80 V lies above VPWR = 1.60 V at ss.
      - medium
-     - A fourth corner, tt_025C_1v80_vddl1v80, gives minimum delay and hold.
-       The VDDL range is 1.00 V to 1.80 V, and a bench covers VDDL above
-       VPWR.
-     - logic and arcs at the fourth corner. Hold row of lsdff_1. Bench with
+     - Three corners with VDDL at 1.80 V (tt_025C_1v80_vddl1v80,
+       ss_100C_1v60_vddl1v80 and ss_n40C_1v60_vddl1v80) give minimum delay
+       and hold. The VDDL range is 1.00 V to 1.80 V, and a bench covers VDDL
+       above VPWR.
+     - logic and arcs at those corners. Hold row of lsdff_1. Bench with
        VDDL above VPWR.
      - logic, arcs, bench with VDDL above VPWR (lsiso_1): yes. Hold row: not
        yet.
@@ -184,9 +185,10 @@ was run at its shortest bench, and its outcome is entered here.
        fastest against a slow clock path, which is the worst case for hold.
        Both ss files hold VDDL at 1.00 V, and the fourth file uses tt
        devices.
-     - Not built yet. A row of the configuration requires the hold of
-       lsdff_1 to be met with VDDL at 1.80 V at every corner, both ss
-       corners included; it stands in the open list until lsdff_1 is
+     - Corners added. ss_100C_1v60_vddl1v80 and ss_n40C_1v60_vddl1v80
+       hold VDDL at 1.80 V against VPWR at 1.60 V, and the built cells pass
+       logic, liberty and arcs there. The hold row of lsdff_1, which must
+       hold at all six corners, stands in the open list until lsdff_1 is
        built.
    * - S4
      - The crossing has no port timing.
@@ -210,10 +212,88 @@ was run at its shortest bench, and its outcome is entered here.
        stops when the two differ; a unit test with results made at 0.90 V
        must fail. The file of the fourth corner states 1.80 V.
 
-4. Departures from the plan
+4. Review of the revised plan
+=============================
+
+After the first three cells were built the plan was revised (six corners, a
+sense-amplifier master for lsdff_1, no lslh cell in the crossing, a glitch-free
+iso0_1, VDDL delivery in the routed block and power-aware models) and reviewed
+again against the requirements and the revised plan alone. The four faults
+below were shown, two of them in ngspice with stand-in circuits, and all four
+were accepted.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 4 14 24 7 24 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - T1
+     - BUSY_O pulses low on wake through two clamps in series.
+     - With BUSY = 1, lsiso_1 holds its X at 0 in sleep and iso1_1 holds
+       BUSY_O at 1. When SLEEP falls, iso1_1 releases at once while its A is
+       still the 0 of lsiso_1, which releases about 0.3 ns later. BUSY_O fell
+       to -0.13 V for 228 ps at ss_n40C_1v60 with a 20 ps SLEEP ramp and
+       1 fF. A release row that holds A at the clamp value never sees it.
+     - high
+     - A signal whose sleep value is 1 crosses through axlift_lsiso1_1, the
+       lsiso_1 core with X = A | SLEEP, never through two clamps released by
+       the same SLEEP. iso1_1 stays a library cell for same-voltage
+       isolation.
+     - Release row of each clamping cell with A at both values. Release row
+       of the crossing with every island input at 0 and at 1.
+     - Rows of iso0_1 and lsiso_1: yes. Rows of iso1_1, lsiso1_1 and the
+       crossing: not yet.
+   * - T2
+     - Hold of a sense-amplifier master is worst at the low VDDL.
+     - D drives the input pair's gates, so hold is the time the pair needs
+       to decide, which grows as VDDL less the threshold shrinks. A
+       stand-in master gave 40 ps and 30 ps at tt with VDDL at 1.80 V, but
+       180 ps and 320 ps at ss and -40 C with VDDL at 1.00 V.
+     - medium
+     - The hold of lsdff_1 is stated and must be met at all six corners.
+     - Hold row of lsdff_1 over the 3 by 3 grid at every corner. Arcs at
+       every corner.
+     - not yet
+   * - T3
+     - Six corners with two sequential cells break the hour on two cores.
+     - At 4.3 min and 7.5 min a corner on one core for lsdff_1 and
+       icgiso_1, six corners take 35 min on 2 cores, and the whole run
+       comes to about 59 min before the crossing benches and the fault
+       reruns.
+     - high
+     - Every grid point of a constraint is bisected in the same transient,
+       with one copy of the cell for each point, so a constraint costs 12
+       transients instead of 108. A sequential cell takes no more than
+       2 min a corner on one core.
+     - Stage times under ``taskset -c 0,1`` in each closing note. A timed
+       2-core CI after lsdff_1.
+     - Stage times: yes. 2-core CI after lsdff_1: not yet.
+   * - T4
+     - A power-aware flip-flop model that drives Q unknown with VDDL off
+       contradicts the byte held in sleep.
+     - The crossing loads 0xA5, SLEEP rises and VDDL goes off. The rule
+       "unknown while a supply it depends on is off" makes Q unknown, while
+       the VPWR slave holds 0xA5 because GCLK is low.
+     - medium
+     - A stored output becomes unknown only when it is written while its
+       supply is off (lsdff_1: a CLK rise with VDDL off), and is held
+       otherwise. A combinational output is unknown while an unclamped
+       supply it depends on is off.
+     - Power-aware simulation of each combinational cell in every supply
+       state. Power-aware simulation of lsdff_1 and of the crossing through
+       sleep and wake.
+     - Combinational cells: yes. lsdff_1 and crossing: not yet.
+
+5. Departures from the plan
 ===========================
 
-4.1 Island cells tie their own wells
+5.1 Island cells tie their own wells
 ------------------------------------
 
 A cell with an island ties its own VPWR n-well piece to VPWR and the substrate
@@ -222,14 +302,14 @@ every cell VPB and VNB and left the ties to the kit's tap cells. An island cuts
 the VPWR band, and a well piece between two islands would reach no tap cell
 (case S2), so every VPWR well piece of an island cell reaches a tap of its own.
 
-4.2 axlift_iso0_1 is two NOR2 gates
+5.2 axlift_iso0_1 is two NOR2 gates
 -----------------------------------
 
 The first NOR2 takes A and SLEEP, and the second takes its output and SLEEP.
 While SLEEP is 1 the first gate's pull-up stack is open, so a floating A draws
 no crowbar current from VPWR.
 
-4.3 Device sizes of axlift_lslh_1
+5.3 Device sizes of axlift_lslh_1
 ---------------------------------
 
 The sizes were chosen from a schematic sweep at ss_n40C_1v60, the corner at
@@ -243,7 +323,7 @@ the falling delay at VDDL = 0.90 V and ss_n40C_1v60 from 15 ns to 7.5 ns. The
 output pfet is 0.42 um wide, because each VPWR well piece holds one column of
 pull-ups in the 12 sites of the area goal.
 
-4.4 axlift_lsiso_1 clamps with headers
+5.4 axlift_lsiso_1 clamps with headers
 --------------------------------------
 
 The pull-ups of axlift_lsiso_1 are fed through hvt headers that SLEEP turns

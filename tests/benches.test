@@ -312,6 +312,7 @@ Va     A     0  1.0
 Xdut   A VDDL 0 VPWR X  axlift_lslh_1
 .control
 set num_threads=1
+option gmin=1e-15
 op
 let vpwr_a1 = -i(vpwr)
 let vddl_a1 = -i(vvddl)
@@ -689,6 +690,7 @@ Vsleep SLEEP  0  0
 Xdut   A SLEEP VDDL 0 VPWR X  axlift_lsiso_1
 .control
 set num_threads=1
+option gmin=1e-15
 op
 let vpwr_a1 = -i(vpwr)
 let vddl_a1 = -i(vvddl)

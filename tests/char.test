@@ -120,10 +120,10 @@ proc standInPlan {{slew 0.01}} {
 # Limits file
 # ------------------------------------------------------------------
 
-test corners-1 {the locked limits give four corners, each with its VDDL} -body {
+test corners-1 {the locked limits give six corners, each with its VDDL} -body {
     set corners [char::corners::read [file join $root signoff axlift.limits.toml]]
     lmap name [dict keys $corners] {list $name [dict get $corners $name params vddl]}
-} -result {{tt_025C_1v80 1.0} {ss_100C_1v60 1.0} {ss_n40C_1v60 1.0} {tt_025C_1v80_vddl1v80 1.8}}
+} -result {{tt_025C_1v80 1.0} {ss_100C_1v60 1.0} {ss_n40C_1v60 1.0} {tt_025C_1v80_vddl1v80 1.8} {ss_100C_1v60_vddl1v80 1.8} {ss_n40C_1v60_vddl1v80 1.8}}
 
 test corners-2 {goals and comments are read and passed over} -body {
     set corner [char::corners::corner [case limits_good.toml] tt_025C_1v80_vddl1v80]
@@ -419,6 +419,26 @@ test session-5 {an error line fails} -body {
     standInSession ngspice_deck_error.sh
 } -returnCodes error -match glob -result {ngspice: Error: Could not find include file build/extracted/axlift_test_andor.spice (*)}
 
+# Each of these lines is caught by the pattern for an error word with
+# no colon alone, so that the pattern has a case of its own
+test session-11 {a bare "Error on line N" fails} -body {
+    standInSession ngspice_bare_error.sh
+} -returnCodes error -match glob -result {ngspice: Error on line 12 (*char.log:2)}
+
+test session-12 {a bare ERROR fails} -body {
+    standInSession ngspice_upper_error.sh
+} -returnCodes error -match glob -result {ngspice: ERROR (*char.log:2)}
+
+test session-13 {Fatal with no colon fails} -body {
+    standInSession ngspice_fatal.sh
+} -returnCodes error -match glob -result {ngspice: Fatal internal error in the solver (*char.log:2)}
+
+test session-14 {only the bare error-word pattern catches those lines} -body {
+    lmap line {{Error on line 12} ERROR {Fatal internal error in the solver}} {
+        lsearch -all [lmap pattern $char::ngspice::faults {regexp -- $pattern $line}] 1
+    }
+} -result {0 0 0}
+
 test session-6 {no ngspice on PATH fails} -body {
     set entry [char::entry axlift_test_andor]
     withPath [scratchFolder] {
@@ -446,7 +466,7 @@ test session-8 {a failed session leaves no result behind} -setup {
 test session-9 {char.tcl names the cell and corner of a failure and exits 1} -body {
     set status [catch {exec [info nameofexecutable] [file join $root char char.tcl] axlift_lslh_1 tt_100C_1v80} message options]
     list [lindex [dict get $options -errorcode] 2] $message
-} -match glob -result {1 {char: axlift_lslh_1 tt_100C_1v80: */signoff/axlift.limits.toml has no corner tt_100C_1v80 (it has tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80_vddl1v80)}}
+} -match glob -result {1 {char: axlift_lslh_1 tt_100C_1v80: */signoff/axlift.limits.toml has no corner tt_100C_1v80 (it has tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80_vddl1v80, ss_100C_1v60_vddl1v80, ss_n40C_1v60_vddl1v80)}}
 
 test session-10 {liberty.tcl with no corner prints its usage and exits 2} -body {
     set status [catch {exec [info nameofexecutable] [file join $root char liberty.tcl]} message options]
