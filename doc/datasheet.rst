@@ -152,18 +152,18 @@ X      output     VPWR    A lifted to VPWR
 
 The devices are listed below. MN1 and MN2 are drawn as two fingers each.
 
-======  =============  ==========  =================================
-Device  Type           W/L um      Role
-======  =============  ==========  =================================
-MPI     pfet_01v8      1.00/0.15   island inverter, in the island
-MNI     nfet_01v8      0.65/0.15   island inverter
-MN1     nfet_01v8      2 x 0.65/0.15  pull-down of N1, gate A
-MN2     nfet_01v8      2 x 0.65/0.15  pull-down of N2, gate AB
-MP1     pfet_01v8_hvt  0.42/0.80   pull-up of N1, gate N2
-MP2     pfet_01v8_hvt  0.42/0.80   pull-up of N2, gate N1
-MNO     nfet_01v8      0.65/0.15   output inverter
-MPO     pfet_01v8_hvt  0.42/0.15   output inverter
-======  =============  ==========  =================================
+======  =============  ==============  =================================
+Device  Type           W/L um          Role
+======  =============  ==============  =================================
+MPI     pfet_01v8      1.00/0.15       island inverter, in the island
+MNI     nfet_01v8      0.65/0.15       island inverter
+MN1     nfet_01v8      2 x 0.65/0.15   pull-down of N1, gate A
+MN2     nfet_01v8      2 x 0.65/0.15   pull-down of N2, gate AB
+MP1     pfet_01v8_hvt  0.42/0.80       pull-up of N1, gate N2
+MP2     pfet_01v8_hvt  0.42/0.80       pull-up of N2, gate N1
+MNO     nfet_01v8      0.65/0.15       output inverter
+MPO     pfet_01v8_hvt  0.42/0.15       output inverter
+======  =============  ==============  =================================
 
 Its figures at each corner are given below. The lowest switching VDDL is the
 lowest VDDL, searched down in 10 mV steps, at which X reaches within 10 % of
@@ -240,16 +240,16 @@ Its figures at each corner are given below. The sleep rows hold SLEEP at 1
 with VDDL at 0 V and with VDDL cut off while A moves, and report the larger.
 The last column drives A from a VDDL of VPWR + 0.20 V.
 
-=====================  ==============  ==========  ===========  ===========  =========
-Corner                 Lowest          Quiescent   X in sleep,  VPWR current Swing with
-                       switching       current     % of VPWR    in sleep,    VDDL above
-                       VDDL, V         max, nA                  nA           VPWR, %
-=====================  ==============  ==========  ===========  ===========  =========
-tt_025C_1v80           0.79            0.75        0.050        0.092        100
-ss_100C_1v60           0.76            0.87        0.080        0.059        100
-ss_n40C_1v60           0.86            0.65        0.073        0.110        100
-tt_025C_1v80_vddl1v80  0.79            0.75        0.083        0.083        100
-=====================  ==============  ==========  ===========  ===========  =========
+=====================  ==========  ==========  ===========  ============  ==========
+Corner                 Lowest      Quiescent   X in sleep,  VPWR current  Swing with
+                       switching   current     % of VPWR    in sleep,     VDDL above
+                       VDDL, V     max, nA                  nA            VPWR, %
+=====================  ==========  ==========  ===========  ============  ==========
+tt_025C_1v80           0.79        0.75        0.050        0.092         100
+ss_100C_1v60           0.76        0.87        0.080        0.059         100
+ss_n40C_1v60           0.86        0.65        0.073        0.110         100
+tt_025C_1v80_vddl1v80  0.79        0.75        0.083        0.083         100
+=====================  ==========  ==========  ===========  ============  ==========
 
 The specification bounds X in sleep at 10 % of VPWR, the VPWR current in
 sleep at 100 nA and the swing with VDDL above VPWR at no less than 90 %.
