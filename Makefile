@@ -6,6 +6,7 @@ CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRC_DIR  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc
+LAYERS   := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/axlift.toml
 JOBS     ?= $(shell nproc)
@@ -24,11 +25,22 @@ RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/cha
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
 
+# Documents; the tests render their own cases through the same rule
+# with DOC_SOURCE and PAGE_DIR pointed elsewhere.
+DOCUTILS   := /usr/bin/rst2html5
+RENDER     := $(DOCUTILS) --halt=warning --report=warning --image-loading=embed \
+              --no-datestamp --no-generator --no-source-link
+DOC_SOURCE ?= doc
+PAGE_DIR   ?= build/doc
+PAGES      := $(patsubst $(DOC_SOURCE)/%.rst,$(PAGE_DIR)/%.html,$(wildcard $(DOC_SOURCE)/*.rst))
+PICTURES   := $(CELLS:%=build/doc/%.png)
+TIMING     := build/doc/cell_timing.rst
+
 .PHONY: all views layouts netlists rules extracted char liberty models
-.PHONY: test unit signoff clean
+.PHONY: pictures timing render test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views liberty models
+all: views liberty models pictures timing
 
 views: layouts netlists rules
 
@@ -89,6 +101,30 @@ build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specif
 	tclsh verilog/specify.tcl $*
 
 # ------------------------------------------------------------------
+# Layout pictures, timing table and rendered documents
+# ------------------------------------------------------------------
+
+pictures: $(PICTURES)
+timing: $(TIMING)
+render: $(PAGES)
+
+build/doc/%.png: build/gds/%.gds doc/picture.py
+	@mkdir -p $(@D)
+	klayout -zz -r doc/picture.py -rd gds=$< -rd png=$@ -rd layers=$(LAYERS)
+
+$(TIMING): build/lib/axlift__tt_025C_1v80.lib doc/timing.tcl verilog/specify.tcl
+	@mkdir -p $(@D)
+	tclsh doc/timing.tcl $< $@
+
+# Pictures are embedded from beside the page, so the datasheet finds
+# them in build/doc; its tables are included from doc/.
+$(PAGE_DIR)/%.html: $(DOC_SOURCE)/%.rst
+	@mkdir -p $(@D)
+	$(RENDER) $< $@
+
+$(PAGE_DIR)/datasheet.html: $(PICTURES) $(DOC_SOURCE)/well_rules.rst $(DOC_SOURCE)/cell_timing.rst
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -97,7 +133,8 @@ build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specif
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
-	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models timing || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) render || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
@@ -107,7 +144,7 @@ test:
 unit: $(EXTRACTED)
 	tclsh tests/all.tcl
 
-signoff: views liberty models
+signoff: views liberty models timing
 	signoff run $(CONFIG)
 
 clean:

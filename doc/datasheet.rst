@@ -128,6 +128,30 @@ DCVS pair then holds its state only by charge. An lslh cell must therefore be
 followed by an isolation cell. axlift_iso0_1 is two NOR2 gates that both take
 SLEEP, so a floating A draws no crowbar current from VPWR while SLEEP is 1.
 
+4.1 Layouts
+-----------
+
+The layouts of the built cells are shown below, drawn by KLayout from each
+cell's GDS with the kit's layer colours.
+
+.. figure:: axlift_lslh_1.png
+   :alt: layout of axlift_lslh_1
+   :width: 60%
+
+   axlift_lslh_1, double height
+
+.. figure:: axlift_iso0_1.png
+   :alt: layout of axlift_iso0_1
+   :width: 30%
+
+   axlift_iso0_1, single height
+
+.. figure:: axlift_lsiso_1.png
+   :alt: layout of axlift_lsiso_1
+   :width: 65%
+
+   axlift_lsiso_1, double height
+
 5. Measured figures
 ===================
 
@@ -279,7 +303,15 @@ In the characteriser's runs axlift_iso0_1 glitched X to between 24 % and 33 % of
 VPWR when SLEEP fell with A at 0, at the fastest input slew and the smallest
 load.
 
-7. Open items
+7. Typical timing
+=================
+
+The typical figures are those of the tt_025C_1v80 corner, with VDDL at
+1.00 V. The specify blocks of the Verilog models carry the same entries.
+
+.. include:: cell_timing.rst
+
+8. Open items
 =============
 
 Every check that is not met yet is listed in signoff/pending, a row each with
