@@ -134,6 +134,30 @@ DCVS pair then holds its state only by charge. An lslh cell must therefore be
 followed by an isolation cell. axlift_iso0_1 is two NOR2 gates that both take
 SLEEP, so a floating A draws no crowbar current from VPWR while SLEEP is 1.
 
+4.1 Layouts
+-----------
+
+The layouts of the built cells are shown below, drawn by KLayout from each
+cell's GDS with the kit's layer colours.
+
+.. figure:: axlift_lslh_1.png
+   :alt: layout of axlift_lslh_1
+   :width: 60%
+
+   axlift_lslh_1, double height
+
+.. figure:: axlift_iso0_1.png
+   :alt: layout of axlift_iso0_1
+   :width: 30%
+
+   axlift_iso0_1, single height
+
+.. figure:: axlift_lsiso_1.png
+   :alt: layout of axlift_lsiso_1
+   :width: 65%
+
+   axlift_lsiso_1, double height
+
 5. Measured figures
 ===================
 
@@ -158,18 +182,18 @@ X      output     VPWR    A lifted to VPWR
 
 The devices are listed below. MN1 and MN2 are drawn as two fingers each.
 
-======  =============  ==========  =================================
-Device  Type           W/L um      Role
-======  =============  ==========  =================================
-MPI     pfet_01v8      1.00/0.15   island inverter, in the island
-MNI     nfet_01v8      0.65/0.15   island inverter
-MN1     nfet_01v8      2 x 0.65/0.15  pull-down of N1, gate A
-MN2     nfet_01v8      2 x 0.65/0.15  pull-down of N2, gate AB
-MP1     pfet_01v8_hvt  0.42/0.80   pull-up of N1, gate N2
-MP2     pfet_01v8_hvt  0.42/0.80   pull-up of N2, gate N1
-MNO     nfet_01v8      0.65/0.15   output inverter
-MPO     pfet_01v8_hvt  0.42/0.15   output inverter
-======  =============  ==========  =================================
+======  =============  ==============  =================================
+Device  Type           W/L um          Role
+======  =============  ==============  =================================
+MPI     pfet_01v8      1.00/0.15       island inverter, in the island
+MNI     nfet_01v8      0.65/0.15       island inverter
+MN1     nfet_01v8      2 x 0.65/0.15   pull-down of N1, gate A
+MN2     nfet_01v8      2 x 0.65/0.15   pull-down of N2, gate AB
+MP1     pfet_01v8_hvt  0.42/0.80       pull-up of N1, gate N2
+MP2     pfet_01v8_hvt  0.42/0.80       pull-up of N2, gate N1
+MNO     nfet_01v8      0.65/0.15       output inverter
+MPO     pfet_01v8_hvt  0.42/0.15       output inverter
+======  =============  ==============  =================================
 
 Its figures at each corner are given below. The lowest switching VDDL is the
 lowest VDDL, searched down in 10 mV steps, at which X reaches within 10 % of
@@ -246,16 +270,16 @@ Its figures at each corner are given below. The sleep rows hold SLEEP at 1
 with VDDL at 0 V and with VDDL cut off while A moves, and report the larger.
 The last column drives A from a VDDL of VPWR + 0.20 V.
 
-=====================  ==============  ==========  ===========  ===========  =========
-Corner                 Lowest          Quiescent   X in sleep,  VPWR current Swing with
-                       switching       current     % of VPWR    in sleep,    VDDL above
-                       VDDL, V         max, nA                  nA           VPWR, %
-=====================  ==============  ==========  ===========  ===========  =========
-tt_025C_1v80           0.79            0.75        0.050        0.092        100
-ss_100C_1v60           0.76            0.87        0.080        0.059        100
-ss_n40C_1v60           0.86            0.65        0.073        0.110        100
-tt_025C_1v80_vddl1v80  0.79            0.75        0.083        0.083        100
-=====================  ==============  ==========  ===========  ===========  =========
+=====================  ==========  ==========  ===========  ============  ==========
+Corner                 Lowest      Quiescent   X in sleep,  VPWR current  Swing with
+                       switching   current     % of VPWR    in sleep,     VDDL above
+                       VDDL, V     max, nA                  nA            VPWR, %
+=====================  ==========  ==========  ===========  ============  ==========
+tt_025C_1v80           0.79        0.75        0.050        0.092         100
+ss_100C_1v60           0.76        0.87        0.080        0.059         100
+ss_n40C_1v60           0.86        0.65        0.073        0.110         100
+tt_025C_1v80_vddl1v80  0.79        0.75        0.083        0.083         100
+=====================  ==========  ==========  ===========  ============  ==========
 
 The specification bounds X in sleep at 10 % of VPWR, the VPWR current in
 sleep at 100 nA and the swing with VDDL above VPWR at no less than 90 %.
@@ -285,7 +309,15 @@ In the characteriser's runs axlift_iso0_1 glitched X to between 24 % and 33 % of
 VPWR when SLEEP fell with A at 0, at the fastest input slew and the smallest
 load.
 
-7. Open items
+7. Typical timing
+=================
+
+The typical figures are those of the tt_025C_1v80 corner, with VDDL at
+1.00 V. The specify blocks of the Verilog models carry the same entries.
+
+.. include:: cell_timing.rst
+
+8. Open items
 =============
 
 Every check that is not met yet is listed in signoff/pending, a row each with
