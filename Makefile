@@ -23,12 +23,13 @@ EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
 RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
+BLACKBOX   := build/blackbox/axlift__blackbox.v
 
-.PHONY: all views layouts netlists rules extracted char liberty models
+.PHONY: all views layouts netlists rules extracted char liberty models blackbox
 .PHONY: test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views liberty models
+all: views liberty models blackbox
 
 views: layouts netlists rules
 
@@ -89,6 +90,15 @@ build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specif
 	tclsh verilog/specify.tcl $*
 
 # ------------------------------------------------------------------
+# Blackbox modules for Yosys
+# ------------------------------------------------------------------
+
+blackbox: $(BLACKBOX)
+
+$(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
+	tclsh verilog/blackbox.tcl -out $@ $(CHAR_CELLS)
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -97,7 +107,7 @@ build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specif
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
-	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
@@ -107,7 +117,7 @@ test:
 unit: $(EXTRACTED)
 	tclsh tests/all.tcl
 
-signoff: views liberty models
+signoff: views liberty models blackbox
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,35 @@
+// ------------------------------------------------------------------
+// user.v: a user's netlist of every axlift cell
+// ------------------------------------------------------------------
+
+`default_nettype none
+
+module user (
+    input  wire island,
+    input  wire sleep,
+    input  wire core,
+    output wire lifted,
+    output wire held,
+    output wire gated
+`ifdef USE_POWER_PINS
+    ,
+    input  wire vddl,
+    input  wire vpwr,
+    input  wire vgnd
+`endif
+);
+
+`ifdef USE_POWER_PINS
+    axlift_lslh_1  shifter   (.X(lifted), .A(island), .VDDL(vddl), .VPWR(vpwr), .VGND(vgnd));
+    axlift_lsiso_1 isolator  (.X(held), .A(island), .SLEEP(sleep), .VDDL(vddl), .VPWR(vpwr), .VGND(vgnd));
+    axlift_iso0_1  clamp     (.X(gated), .A(core), .SLEEP(sleep), .VPWR(vpwr), .VGND(vgnd),
+                              .VPB(vpwr), .VNB(vgnd));
+`else
+    axlift_lslh_1  shifter   (.X(lifted), .A(island));
+    axlift_lsiso_1 isolator  (.X(held), .A(island), .SLEEP(sleep));
+    axlift_iso0_1  clamp     (.X(gated), .A(core), .SLEEP(sleep));
+`endif
+
+endmodule
+
+`default_nettype wire

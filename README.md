@@ -10,7 +10,7 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, and the Verilog models with their specify delays |
+| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, the Verilog models with their specify delays, and the blackbox file of the cells for Yosys (`read_verilog -lib verilog/axlift__blackbox.v`) |
 | `make test` | builds the views and the Liberty, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs and calls `make test` with an empty HOME.
