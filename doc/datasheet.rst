@@ -259,6 +259,9 @@ which draws the charge of the floating node from VPWR.
 6. Liberty and Verilog
 ======================
 
+6.1 Liberty
+-----------
+
 Liberty is written for each locked corner as lib/axlift__CORNER.lib by the
 characteriser in char/, from ngspice runs on the netlist that
 ``signoff extract`` writes from the layout. Each corner's session loads the
@@ -267,17 +270,81 @@ tables use the kit's 7 by 7 index (input slew 0.01 ns to 1.5 ns, load
 0.0005 pF to 0.161 pF) and its thresholds, 50 % for delay and 20 % and 80 % for
 slew, each taken on the pin's related rail, so a VDDL input switches at half
 of VDDL. The input is a straight ramp. voltage_map VDDL in each file is the
-corner's vddl from the specification's limits, 1.00 V at the first three
-corners and 1.80 V at tt_025C_1v80_vddl1v80, and the writer stops if the two
-differ. The files carry the level-shifter and isolation attributes that
-OpenSTA and OpenROAD read.
-
-The specify block of each Verilog model is generated from the tt Liberty and
-takes the middle entry of each delay table.
+corner's vddl from the specification's limits, 1.00 V at the corners without a
+suffix and 1.80 V at the three named _vddl1v80, and the writer stops if the two
+differ.
 
 In the characteriser's runs axlift_iso0_1 glitched X to between 24 % and 33 % of
 VPWR when SLEEP fell with A at 0, at the fastest input slew and the smallest
 load.
+
+6.2 Level-shifter and isolation attributes
+------------------------------------------
+
+The files carry the attributes below. Whether a tool reads each one was found
+by giving it a value that breaks its syntax in a copy of the tt Liberty and
+reading the copy with read_liberty in sta (OpenSTA 3.1.0) and in openroad
+(26Q2). A tool that reads the attribute warns about the value (STA-1228,
+STA-1238 or STA-1279), and one that ignores it reads the copy without a word.
+The probe shows that a tool parses an attribute, not what it does with it.
+Neither tool reports these attributes through Tcl (get_property and
+report_lib_cell know none of them), and the names of the attributes that both
+ignore do not occur in either program. tests/attributes.test repeats the
+probe.
+
+=========================  =========  =====================  =======  ========
+Attribute                  Where      Cells                  OpenSTA  OpenROAD
+=========================  =========  =====================  =======  ========
+is_level_shifter           cell       lslh_1, lsiso_1        read     read
+level_shifter_type (LH)    cell       lslh_1, lsiso_1        read     read
+input_voltage_range        cell       lslh_1, lsiso_1        ignored  ignored
+output_voltage_range       cell       lslh_1, lsiso_1        ignored  ignored
+level_shifter_data_pin     pin A      lslh_1, lsiso_1        read     read
+level_shifter_enable_pin   pin SLEEP  lsiso_1                ignored  ignored
+input_signal_level         pin A      lslh_1, lsiso_1        ignored  ignored
+is_isolation_cell          cell       iso0_1, lsiso_1        read     read
+isolation_cell_data_pin    pin A      iso0_1, lsiso_1        read     read
+isolation_cell_enable_pin  pin SLEEP  iso0_1, lsiso_1        read     read
+power_down_function        pin X      all three              ignored  ignored
+=========================  =========  =====================  =======  ========
+
+No tool of this flow reads the attributes marked ignored, so nothing but their
+writer checks their values.
+
+6.3 Verilog
+-----------
+
+Each cell has a model verilog/CELL.v. Its specify block is generated from the
+tt Liberty and takes the middle entry of each delay table. Yosys 0.69 stops at
+the specify block unless it is given -specify, so verilog/axlift__blackbox.v
+holds a blackbox module of every built cell for ``read_verilog -lib``, with the
+supply ports under USE_POWER_PINS as in the models. It is generated from the
+models' port lists by verilog/blackbox.tcl.
+
+Without USE_POWER_PINS each model gives X = A (lslh_1) or X = A & !SLEEP. With
+it, X is unknown while a supply that it depends on is off and no clamp holds
+it, as listed below. A supply counts as on at 1 and VGND at 0, and 0, z and x
+all count as off.
+
+==================================  ========  ===========  ===========
+Supplies and SLEEP                  lslh_1    iso0_1       lsiso_1
+==================================  ========  ===========  ===========
+VPWR, VGND and VDDL on              A         A & !SLEEP   A & !SLEEP
+VDDL off, SLEEP at 1                x         (no VDDL)    0
+VDDL off, SLEEP at 0 or unknown     x         (no VDDL)    x
+VPWR off or VGND not at 0           x         x            x
+==================================  ========  ===========  ===========
+
+The values stand for ngspice runs on the extracted netlists at tt_025C_1v80.
+With VDDL off and A at 0 the DCVS pair of lslh_1, and of lsiso_1 with SLEEP at
+0, holds X at 1.80 V or 0 V, wherever it was before. With SLEEP at 1 the clamp
+of lsiso_1 holds X at 0 V with VDDL at 0 V or floating. With VPWR off or VGND
+raised to VPWR, X keeps up to 0.44 V or sits between 1.4 V and 2.0 V whatever
+the inputs are. The models give x for VDDL off with A at 1 as well, although a
+forced A at 1.00 V still lifts X, because a driver in an island that is off
+gives no 1. iso0_1 ignores VPB and VNB, which are its wells. tests/models.test
+holds the runs and compares every supply and input level of each model with
+them in Icarus Verilog, with and without USE_POWER_PINS.
 
 7. Open items
 =============
