@@ -24,6 +24,7 @@ EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
 RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
+BLACKBOX   := build/blackbox/axlift__blackbox.v
 
 # Documents; the tests render their own cases through the same rule
 # with DOC_SOURCE and PAGE_DIR pointed elsewhere.
@@ -37,10 +38,10 @@ PICTURES   := $(CELLS:%=build/doc/%.png)
 TIMING     := build/doc/cell_timing.rst
 
 .PHONY: all views layouts netlists rules extracted char liberty models
-.PHONY: pictures timing render test unit signoff clean
+.PHONY: pictures timing render blackbox test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views liberty models pictures timing
+all: views liberty models blackbox pictures timing
 
 views: layouts netlists rules
 
@@ -126,6 +127,15 @@ $(PAGE_DIR)/%.html: $(DOC_SOURCE)/%.rst
 $(PAGE_DIR)/datasheet.html: $(PICTURES) $(DOC_SOURCE)/well_rules.rst $(DOC_SOURCE)/cell_timing.rst
 
 # ------------------------------------------------------------------
+# Blackbox modules for Yosys
+# ------------------------------------------------------------------
+
+blackbox: $(BLACKBOX)
+
+$(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
+	tclsh verilog/blackbox.tcl -out $@ $(CHAR_CELLS)
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -134,7 +144,7 @@ $(PAGE_DIR)/datasheet.html: $(PICTURES) $(DOC_SOURCE)/well_rules.rst $(DOC_SOURC
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
-	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models timing || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox timing || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) render || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
@@ -145,7 +155,7 @@ test:
 unit: $(EXTRACTED)
 	tclsh tests/all.tcl
 
-signoff: views liberty models timing
+signoff: views liberty models blackbox timing
 	signoff run $(CONFIG)
 
 clean:

@@ -10,7 +10,7 @@ On a fresh machine, from the project root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, the Verilog models with their specify delays, the layout pictures and the typical timing table |
+| `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, the Verilog models with their specify delays, the blackbox file of the cells for Yosys (`read_verilog -lib verilog/axlift__blackbox.v`), the layout pictures and the typical timing table |
 | `make -jN` | the same, with the characterisation in parallel: one ngspice session for each cell and corner, up to N at a time |
 | `make render` | renders doc/*.rst to HTML with docutils and fails on any markup warning |
 | `make test` | builds the views and the Liberty, renders the documents, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
