@@ -24,7 +24,7 @@ RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/cha
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views layouts netlists rules extracted char liberty models
+.PHONY: all views layouts netlists rules extracted char liberty models pins
 .PHONY: test unit signoff clean
 .DELETE_ON_ERROR:
 
@@ -45,6 +45,11 @@ build/gds/%.gds: cells/%.tcl cells/template.tcl cells/build.tcl
 	    || { tail -20 build/log/$*.magic.log; exit 1; }
 	@grep "build.tcl:" build/log/$*.magic.log
 	@test -s build/mag/$*.mag && test -s build/lef/$*.lef
+
+# A via landing on every li1 signal pin
+pins: $(LAYOUTS)
+	@$(MAGIC) cells/pinaccess.tcl $(CELLS:%=build/mag/%.mag) > build/log/pinaccess.log 2>&1; \
+	status=$$?; grep -a '^pinaccess' build/log/pinaccess.log; exit $$status
 
 # ------------------------------------------------------------------
 # Schematic netlists
@@ -97,6 +102,7 @@ build/verilog/%.v: verilog/%.v build/lib/axlift__tt_025C_1v80.lib verilog/specif
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory pins || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
