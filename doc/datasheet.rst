@@ -125,8 +125,11 @@ axlift_tapl_1    double  dual-well tap                                          
 
 The output of an lslh cell is undefined while the island sleeps, because the
 DCVS pair then holds its state only by charge. An lslh cell must therefore be
-followed by an isolation cell. axlift_iso0_1 is two NOR2 gates that both take
-SLEEP, so a floating A draws no crowbar current from VPWR while SLEEP is 1.
+followed by an isolation cell. axlift_iso0_1 inverts SLEEP, gates A with the
+inverted SLEEP in a NAND2 and drives X from an inverter. While SLEEP is 1 the
+series nfet of the NAND2 is off, so a floating A draws no crowbar current from
+VPWR. When SLEEP falls, the inverted SLEEP rises into a gate whose other input
+is A, so X stays at VGND while A is 0.
 
 5. Measured figures
 ===================
@@ -196,7 +199,22 @@ axlift_lsiso_1. These rows are printed and gate nothing.
 
 The cell is 6 single-height sites wide, 7.51 um2 against the specification's
 7.6 um2. Its ports follow the kit: A, SLEEP, VGND, VNB, VPB, VPWR and X.
-Every nfet is 0.65/0.15 um and every hvt pfet 1.00/0.15 um.
+SLEEP is inverted to SB, N is NAND2(A, SB) and X is the inverse of N. The
+inner nets run on li1 and poly only, so metal 1 is free over the A and SLEEP
+pins. The devices are listed below.
+
+======  =============  ==========  =================================
+Device  Type           W/L um      Role
+======  =============  ==========  =================================
+MNS     nfet_01v8      0.42/0.15   SLEEP inverter
+MPS     pfet_01v8_hvt  0.42/0.15   SLEEP inverter
+MNA     nfet_01v8      0.42/0.15   NAND2, gate A, next to N
+MNB     nfet_01v8      0.42/0.15   NAND2, gate SB, next to VGND
+MPA     pfet_01v8_hvt  0.42/0.15   NAND2, gate A
+MPB     pfet_01v8_hvt  0.42/0.15   NAND2, gate SB
+MNO     nfet_01v8      0.65/0.15   output inverter
+MPO     pfet_01v8_hvt  1.00/0.15   output inverter
+======  =============  ==========  =================================
 
 5.3 axlift_lsiso_1
 ------------------

@@ -222,12 +222,22 @@ every cell VPB and VNB and left the ties to the kit's tap cells. An island cuts
 the VPWR band, and a well piece between two islands would reach no tap cell
 (case S2), so every VPWR well piece of an island cell reaches a tap of its own.
 
-4.2 axlift_iso0_1 is two NOR2 gates
------------------------------------
+4.2 axlift_iso0_1 clamps behind an inverted SLEEP
+-------------------------------------------------
 
-The first NOR2 takes A and SLEEP, and the second takes its output and SLEEP.
-While SLEEP is 1 the first gate's pull-up stack is open, so a floating A draws
-no crowbar current from VPWR.
+The first layout of axlift_iso0_1 was two NOR2 gates that both took SLEEP.
+When SLEEP fell with A at 0, the second gate saw SLEEP low before the first
+gate's output had risen, and X rose to between 23 % and 33 % of VPWR. The cell
+is now SB = INV(SLEEP), N = NAND2(A, SB) and X = INV(N). SLEEP reaches the
+clamp only through SB, and on release SB rises into a gate whose other input is
+A. With A at 0, MPA already holds N at VPWR and MNA is off, so nothing races
+and X stays at VGND. While SLEEP is 1, MNB is off, so a floating A still draws
+no current from VPWR.
+
+The nmos network has four odd nodes, so its strip is broken once, between the
+A and N gates, and the pmos strip runs unbroken. The inner nets run on li1 and
+poly only, which leaves metal 1 free over A and SLEEP. The first layout had
+metal 1 beside A, where no via landing fitted.
 
 4.3 Device sizes of axlift_lslh_1
 ---------------------------------
