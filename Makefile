@@ -37,7 +37,7 @@ PAGES      := $(patsubst $(DOC_SOURCE)/%.rst,$(PAGE_DIR)/%.html,$(wildcard $(DOC
 PICTURES   := $(CELLS:%=build/doc/%.png)
 TIMING     := build/doc/cell_timing.rst
 
-.PHONY: all views layouts netlists rules extracted char liberty models
+.PHONY: all views layouts netlists rules extracted char liberty models pins
 .PHONY: pictures timing render blackbox test unit signoff clean
 .DELETE_ON_ERROR:
 
@@ -59,6 +59,11 @@ build/gds/%.gds: cells/%.tcl cells/template.tcl cells/build.tcl
 	         tail -20 build/log/$*.magic.log; exit 1; }
 	@grep "build.tcl:" build/log/$*.magic.log
 	@test -s build/mag/$*.mag && test -s build/lef/$*.lef
+
+# A via landing on every li1 signal pin
+pins: $(LAYOUTS)
+	@$(MAGIC) cells/pinaccess.tcl $(CELLS:%=build/mag/%.mag) > build/log/pinaccess.log 2>&1; \
+	status=$$?; grep -a '^pinaccess' build/log/pinaccess.log; exit $$status
 
 # ------------------------------------------------------------------
 # Schematic netlists
@@ -144,6 +149,7 @@ $(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
 test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory pins || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox timing || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) render || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
