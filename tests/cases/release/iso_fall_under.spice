@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------
+* iso_fall_under.spice: stand-in iso0_1, 20 % below 0 after the release
+* ------------------------------------------------------------------
+
+.include clamp_cell.spice
+
+.subckt axlift_iso0_1 A SLEEP VGND VNB VPB VPWR X
+Xcell A SLEEP VPWR VGND VPWR X clamp_cell clamp=0 fall=-0.2 rise=0
+.ends
