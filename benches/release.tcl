@@ -16,8 +16,10 @@ source [file join [file dirname $bench_folder] char deck.tcl]
 # Once SLEEP is 0, X follows A in every clamping cell.
 namespace eval release {
     variable cells {
-        axlift_iso0_1  {ports {A SLEEP VGND VNB VPB VPWR X}  clamp 0  input VPWR}
-        axlift_lsiso_1 {ports {A SLEEP VDDL VGND VPWR X}     clamp 0  input VDDL}
+        axlift_iso0_1   {ports {A SLEEP VGND VNB VPB VPWR X}  clamp 0  input VPWR}
+        axlift_lsiso_1  {ports {A SLEEP VDDL VGND VPWR X}     clamp 0  input VDDL}
+        axlift_iso1_1   {ports {A SLEEP VGND VNB VPB VPWR X}  clamp 1  input VPWR}
+        axlift_lsiso1_1 {ports {A SLEEP VDDL VGND VPWR X}     clamp 1  input VDDL}
     }
 }
 
@@ -351,6 +353,24 @@ proc release::measure {cell header netlist vpwr vddl {scale 1} {only ""}} {
     figures $text $entry $cases $vpwr
 }
 
+# Cases with A at the clamp value give held_pct, where X must stay at
+# that value, and the others moved_pct, where X moves to A's value.
+proc release::split {results clamp} {
+    set held {}
+    set moved {}
+    foreach result $results {
+        if {![regexp {^a([01])_} [lindex $result 0] -> level]} {
+            error "case [lindex $result 0] names no level of A"
+        }
+        if {$level == $clamp} {
+            lappend held $result
+        } else {
+            lappend moved $result
+        }
+    }
+    list $held $moved
+}
+
 proc main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: tclsh benches/release.tcl CELL"
@@ -363,14 +383,17 @@ proc main {arguments} {
     set vddl    [expr {[dict get $entry input] eq "VDDL" ? [spice::volts vddl] : 0}]
 
     set results [release::measure $cell $header $netlist $vpwr $vddl]
-    lassign [release::worst $results] name share when
-    if {[format %.3f $share] > 0} {
-        puts stderr [format "release: %s is worst in case %s, %.3f %% of VPWR %.0f ps after SLEEP starts to fall" \
-            $cell $name $share $when]
-    } else {
-        puts stderr "release: $cell keeps X between its clamp and final values in every case"
+    foreach figure {held moved} group [release::split $results [dict get $entry clamp]] {
+        lassign [release::worst $group] name share when
+        if {[format %.3f $share] > 0} {
+            puts stderr [format "release: %s, A %s, is worst in case %s, %.3f %% of VPWR %.0f ps after SLEEP starts to fall" \
+                $cell $figure $name $share $when]
+        } else {
+            puts stderr "release: $cell, A $figure, keeps X between its clamp and final values in every case"
+        }
+        lappend lines [format "%s_pct = %.3f" $figure $share]
     }
-    puts [format "glitch_pct = %.3f" $share]
+    puts [join $lines \n]
 }
 
 # Sourced by the tests, run by signoff

@@ -111,7 +111,7 @@ n+ tap (LU.3). Each island therefore carries its own tap.
 4. Cells
 ========
 
-The library holds the eight cells below. Port names follow the kit. Three
+The library holds the nine cells below. Port names follow the kit. Three
 cells are built so far, and the others are planned.
 
 ===============  ======  ===============================  ======  =================  =======
@@ -123,6 +123,7 @@ axlift_iso0_1    single  X = A & !SLEEP                           A, SLEEP      
 axlift_lslh_2    double  X = A, twice the output drive    A                          planned
 axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP              built
 axlift_iso1_1    single  X = A | SLEEP                            A, SLEEP           planned
+axlift_lsiso1_1  double  X = A | SLEEP                    A       SLEEP              planned
 axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                planned
 axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   planned
                          GATE & !SLEEP while CLK is low
@@ -136,6 +137,11 @@ inverted SLEEP in a NAND2 and drives X from an inverter. While SLEEP is 1 the
 series nfet of the NAND2 is off, so a floating A draws no crowbar current from
 VPWR. When SLEEP falls, the inverted SLEEP rises into a gate whose other input
 is A, so X stays at VGND while A is 0.
+
+A signal from the island whose sleep value is 1 crosses through
+axlift_lsiso1_1, which shifts and clamps to 1 in one cell. Two clamps in series
+(axlift_lsiso_1 followed by axlift_iso1_1) are both released by the same SLEEP
+edge, and the second then passes the first's clamp value for a moment.
 
 4.1 Layouts
 -----------

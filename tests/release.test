@@ -65,9 +65,10 @@ proc failure {run} {
     list $status $output [lindex [split $message \n] end]
 }
 
-proc glitch {run} {
+# The figure of the cases with A at the clamp value, or of the others
+proc glitch {run {figure held}} {
     lassign $run status output message
-    if {$status || ![regexp {^glitch_pct = (\S+)$} $output -> value]} {
+    if {$status || ![regexp -line "^${figure}_pct = (\\S+)$" $output -> value]} {
         error "the bench printed '$output' ($message)"
     }
     return $value
@@ -114,7 +115,7 @@ proc tinyCase {name level} {
 
 test release-entry-1 {a cell without an entry fails} -body {
     failure [runBench axlift_nocell_1 [case iso_clean.spice]]
-} -result {1 {} {release: axlift_nocell_1 is no clamping cell of this bench (it has axlift_iso0_1, axlift_lsiso_1)}}
+} -result {1 {} {release: axlift_nocell_1 is no clamping cell of this bench (it has axlift_iso0_1, axlift_lsiso_1, axlift_iso1_1, axlift_lsiso1_1)}}
 
 test release-entry-2 {a run without a cell name fails} -body {
     failure [runBench {} [case iso_clean.spice]]
@@ -315,6 +316,30 @@ test release-worst-2 {the larger share wins, last in the list} -setup {
     interp delete $child
 } -result {a 12.5 20}
 
+test release-split-1 {cases with A at a clamp of 0 are held, the others moved} -setup {
+    set child [benchInterp]
+} -body {
+    $child eval {release::split {{a1_fast_light_short 9.0 20} {a0_fast_light_short 3.0 90}} 0}
+} -cleanup {
+    interp delete $child
+} -result {{{a0_fast_light_short 3.0 90}} {{a1_fast_light_short 9.0 20}}}
+
+test release-split-2 {with a clamp of 1 the groups swap} -setup {
+    set child [benchInterp]
+} -body {
+    $child eval {release::split {{a1_fast_light_short 9.0 20} {a0_fast_light_short 3.0 90}} 1}
+} -cleanup {
+    interp delete $child
+} -result {{{a1_fast_light_short 9.0 20}} {{a0_fast_light_short 3.0 90}}}
+
+test release-split-3 {a case that names no level of A fails} -setup {
+    set child [benchInterp]
+} -body {
+    $child eval {release::split {{fast_light_short 9.0 20}} 0}
+} -cleanup {
+    interp delete $child
+} -returnCodes error -result {case fast_light_short names no level of A}
+
 test release-worst-3 {no cases fail} -setup {
     set child [benchInterp]
 } -body {
@@ -341,11 +366,17 @@ test release-standin-3 {a dip below the clamp value is a glitch} -body {
     glitch [runBench axlift_iso0_1 [case iso_fall_under.spice]]
 } -result 20.000
 
+# The same dip lies between the old and new values where A is 1
+test release-standin-3a {a dip that stays between clamp and final values is none} -body {
+    glitch [runBench axlift_iso0_1 [case iso_fall_under.spice]] moved
+} -result 0.000
+
 # The window starts where SLEEP starts to fall. A bench that measured
 # from the SLEEP rise would read 30 % here.
 test release-standin-4 {a glitch after the SLEEP rise alone reads 0} -body {
     failure [runBench axlift_iso0_1 [case iso_rise_only.spice]]
-} -result {0 {glitch_pct = 0.000} {release: axlift_iso0_1 keeps X between its clamp and final values in every case}}
+} -result {0 {held_pct = 0.000
+moved_pct = 0.000} {release: axlift_iso0_1, A moved, keeps X between its clamp and final values in every case}}
 
 test release-standin-5 {a clean cell reads 0} -body {
     glitch [runBench axlift_iso0_1 [case iso_clean.spice]]
@@ -354,8 +385,9 @@ test release-standin-5 {a clean cell reads 0} -body {
 test release-standin-6 {a cell with VDDL runs every sleep and names the worst case} -body {
     lassign [runBench axlift_lsiso_1 [case lsiso_fall_120.spice]] status output message
     set lines [split $message \n]
-    list $status $output [llength [lsearch -all $lines {release: a[01]_*}]] [lindex $lines end]
-} -match glob -result {0 {glitch_pct = 12.000} 24 {release: axlift_lsiso_1 is worst in case a0_fast_light_zero, 12.000 % of VPWR * ps after SLEEP starts to fall}}
+    list $status $output [llength [lsearch -all $lines {release: a[01]_*}]] [lindex $lines end-1]
+} -match glob -result {0 {held_pct = 12.000
+moved_pct = 12.000} 24 {release: axlift_lsiso_1, A held, is worst in case a0_fast_light_zero, 12.000 % of VPWR * ps after SLEEP starts to fall}}
 
 test release-standin-7 {a clamp-to-1 cell needs only its entry} -setup {
     set child [benchInterp]
