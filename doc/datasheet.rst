@@ -170,9 +170,12 @@ cell's GDS with the kit's layer colours.
 5. Measured figures
 ===================
 
-The figures below come from ``signoff run signoff/axlift.toml`` on the
-netlists that ``signoff extract`` writes from the layouts. Each area is the
-cell's boundary.
+The figures below come from the sign-off run of ``make test`` at commit
+5804805, on the netlists that ``signoff extract`` writes from the layouts.
+Each area is the cell's boundary. Every transient that decides a row is bounded
+in its time step, and a unit test repeats one point of it at a five times
+smaller step. Quiescent and sleep currents are taken with gmin at 1e-15 S, as
+the Liberty leakage is.
 
 5.1 axlift_lslh_1
 -----------------
@@ -205,30 +208,37 @@ MPO     pfet_01v8_hvt  0.42/0.15       output inverter
 ======  =============  ==============  =================================
 
 Its figures at each corner are given below. The lowest switching VDDL is the
-lowest VDDL, searched down in 10 mV steps, at which X reaches within 10 % of
-each rail within 40 ns of each edge of A with 5 fF on X. The quiescent
+lowest VDDL, searched down in 10 mV steps with a time step of at most 50 ps,
+at which X reaches within 10 % of each rail within 40 ns of each edge of A
+with 5 fF on X. It is searched at the three corners with VDDL at its floor,
+since the other three repeat their devices and temperatures. The quiescent
 current is the largest of the four supply and input-state figures.
 
 =====================  ===========  ===================  =================
 Corner                 Area um2     Lowest switching     Quiescent current
                                     VDDL, V              max, nA
 =====================  ===========  ===================  =================
-tt_025C_1v80           30.03        0.80                 0.038
+tt_025C_1v80           30.03        0.81                 0.037
 ss_100C_1v60           30.03        0.77                 0.71
-ss_n40C_1v60           30.03        0.86                 0.007
-tt_025C_1v80_vddl1v80  30.03        0.80                 0.28
+ss_n40C_1v60           30.03        0.86                 0.00075
+tt_025C_1v80_vddl1v80  30.03                             0.28
+ss_100C_1v60_vddl1v80  30.03                             2.3
+ss_n40C_1v60_vddl1v80  30.03                             0.00091
 =====================  ===========  ===================  =================
 
 The specification bounds the lowest switching VDDL at 0.90 V, the quiescent
-current at 100 nA and the area at 30.1 um2.
+current at 100 nA and the area at 30.1 um2. Near the floor the time to switch
+rises steeply. At tt, X fell 11 ns after A at 0.81 V and 51 ns after it at
+0.80 V, in the step-convergence tests of tests/convergence.test. The earlier
+bench, with a time step of 1 ns, read 38 ns at 0.80 V and put the floor there.
 
 Note that the pair stalls in contention when A changes while VDDL has sagged
 below the lowest switching VDDL. With VDDL held at 0.80 V, the stall rows of
 the same run measured 5.8 uA from VPWR for 571 us after an edge of A at
-ss_n40C_1v60, and the current fell below 100 nA within 0.2 us at the
-other corners. The cell has no SLEEP pin,
-so its input must stay still while VDDL is below 0.90 V, or the path must use
-axlift_lsiso_1. These rows are printed and gate nothing.
+ss_n40C_1v60, and the current fell below 100 nA within 0.16 us at the other
+corners. The cell has no SLEEP pin, so its input must stay still while VDDL is
+below 0.90 V, or the path must use axlift_lsiso_1. These rows are printed and
+gate nothing.
 
 5.2 axlift_iso0_1
 -----------------
@@ -251,6 +261,30 @@ MPB     pfet_01v8_hvt  0.42/0.15   NAND2, gate SB
 MNO     nfet_01v8      0.65/0.15   output inverter
 MPO     pfet_01v8_hvt  1.00/0.15   output inverter
 ======  =============  ==========  =================================
+
+The release rows drop SLEEP from 1 to 0 with slews of 0.01 ns and 1.5 ns and
+loads of 0.5 fF and 161 fF, the ends of the kit's index, and take the largest
+excursion of X past its clamp value (A at 0) or past its clamp and final
+values (A at 1). Their figures at each corner, as a share of VPWR, are given
+below.
+
+=====================  ===========  ===========
+Corner                 A at 0, %    A at 1, %
+=====================  ===========  ===========
+tt_025C_1v80           0.11         4.9
+ss_100C_1v60           0.11         5.2
+ss_n40C_1v60           0.079        10.7
+tt_025C_1v80_vddl1v80  0.11         4.9
+ss_100C_1v60_vddl1v80  0.11         5.2
+ss_n40C_1v60_vddl1v80  0.079        10.7
+=====================  ===========  ===========
+
+The specification bounds both at 10 %. With A at 0, X holds at VGND. With A at
+1, X first dips below VGND by up to 0.17 V at ss_n40C_1v60, as N falls and
+couples through the gate-drain capacitance of the output inverter into the
+0.5 fF load, and then rises to VPWR. This row is not met and stands in the
+open list. The first layout of the cell, two NOR2 gates, glitched X to between
+23 % and 33 % of VPWR with A at 0.
 
 5.3 axlift_lsiso_1
 ------------------
@@ -299,16 +333,43 @@ Corner                 Lowest      Quiescent   X in sleep,  VPWR current  Swing 
                        switching   current     % of VPWR    in sleep,     VDDL above
                        VDDL, V     max, nA                  nA            VPWR, %
 =====================  ==========  ==========  ===========  ============  ==========
-tt_025C_1v80           0.79        0.75        0.050        0.092         100
-ss_100C_1v60           0.76        0.87        0.080        0.059         100
-ss_n40C_1v60           0.86        0.65        0.073        0.110         100
-tt_025C_1v80_vddl1v80  0.79        0.75        0.083        0.083         100
+tt_025C_1v80           0.79        0.75        0.050        0.084         100
+ss_100C_1v60           0.76        0.87        0.080        0.052         100
+ss_n40C_1v60           0.86        0.64        0.073        0.10          100
+tt_025C_1v80_vddl1v80              0.75        0.083        0.092         100
+ss_100C_1v60_vddl1v80              2.4         0.12         0.15          100
+ss_n40C_1v60_vddl1v80              0.65        0.12         0.063         100
 =====================  ==========  ==========  ===========  ============  ==========
 
 The specification bounds X in sleep at 10 % of VPWR, the VPWR current in
 sleep at 100 nA and the swing with VDDL above VPWR at no less than 90 %.
 Note that N1 or N2 floats while SLEEP is 1, so the pair is restored on wake,
 which draws the charge of the floating node from VPWR.
+
+The release rows of lsiso_1 run as those of iso0_1. Each is run after a sleep
+of 1 us with VDDL at 0 V and with VDDL cut off, restored and settled before
+SLEEP falls, and after a sleep that starts in the operating point, which is
+the state that an unbounded sleep leaves. Their figures, as a share of VPWR,
+are given below.
+
+=====================  ===========  ===========
+Corner                 A at 0, %    A at 1, %
+=====================  ===========  ===========
+tt_025C_1v80           6.2          14.1
+ss_100C_1v60           13.1         15.2
+ss_n40C_1v60           7.8          14.6
+tt_025C_1v80_vddl1v80  6.1          14.0
+ss_100C_1v60_vddl1v80  13.1         15.1
+ss_n40C_1v60_vddl1v80  7.8          14.5
+=====================  ===========  ===========
+
+Neither row is met, and both stand in the open list. X = NOR(N1, SLEEP), so
+the falling SLEEP couples through the gate-drain capacitance of MNS into X.
+With A at 1, N1 is at VGND and MNO is off, and X dips to -0.25 V about 20 ps
+after a 0.01 ns fall of SLEEP with 0.5 fF on X. With A at 0, MNO holds X, but
+after a long sleep N1 has leaked to about 0.67 V at ss_100C_1v60, and X dips
+to -0.21 V. After a sleep of 1 us the dip is 5.1 % at most. With 161 fF on X
+every case stays within 0.3 %.
 
 6. Liberty and Verilog
 ======================
@@ -327,10 +388,6 @@ of VDDL. The input is a straight ramp. voltage_map VDDL in each file is the
 corner's vddl from the specification's limits, 1.00 V at the corners without a
 suffix and 1.80 V at the three named _vddl1v80, and the writer stops if the two
 differ.
-
-In the characteriser's runs axlift_iso0_1 glitched X to between 24 % and 33 % of
-VPWR when SLEEP fell with A at 0, at the fastest input slew and the smallest
-load.
 
 6.2 Level-shifter and isolation attributes
 ------------------------------------------

@@ -13,7 +13,7 @@ On a fresh machine, from the project root:
 | `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, the Verilog models with their specify delays, the blackbox file of the cells for Yosys (`read_verilog -lib verilog/axlift__blackbox.v`), the layout pictures and the typical timing table |
 | `make -jN` | the same, with the characterisation in parallel: one ngspice session for each cell and corner, up to N at a time |
 | `make render` | renders doc/*.rst to HTML with docutils and fails on any markup warning |
-| `make test` | builds the views and the Liberty, renders the documents, runs the unit tests (`tclsh tests/all.tcl`) and then `signoff run signoff/axlift.toml` |
+| `make test` | builds the views and the Liberty, checks that every signal pin takes a via, renders the documents, runs the unit tests (`tclsh tests/all.tcl`, one process for each test file) and then `signoff run signoff/axlift.toml` |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (docutils among them, so the render uses /usr/bin/rst2html5) and calls `make test` with an empty HOME.
 
@@ -28,6 +28,7 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs (docutils am
 | extracted netlists | build/extracted | |
 | Liberty | build/lib | lib/ |
 | Verilog models | build/verilog | verilog/ |
+| Yosys blackbox file | build/blackbox | verilog/axlift__blackbox.v |
 | pictures and rendered documents | build/doc | |
 | well-rule and timing tables | build/doc | doc/well_rules.rst, doc/cell_timing.rst |
 
