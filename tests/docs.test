@@ -306,7 +306,7 @@ test docs-timing-16 {an output that is not an .rst file fails} -body {
 # The committed table against the Liberty
 # ------------------------------------------------------------------
 
-# Read by hand from lib/axlift__tt_025C_1v80.lib, cell axlift_lslh_1:
+# Taken from lib/axlift__tt_025C_1v80.lib, cell axlift_lslh_1:
 # index_1 entry 4 is 0.122474 ns and index_2 entry 4 is 0.00897616 pF;
 # row 4, column 4 of cell_rise is 0.386717 and of cell_fall 1.24803;
 # pin A has capacitance 0.00473777 pF. A new characterisation of the

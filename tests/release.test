@@ -494,7 +494,7 @@ test release-converged-3 {lsiso_1 at tt, A=1, fastest slew, lightest load, VDDL 
     converged [realCase axlift_lsiso_1 a1_fast_light_zero] [realCase axlift_lsiso_1 a1_fast_light_zero 5]
 } -result converged
 
-# A deck written out by hand: SLEEP at 1 in the operating point, then a
+# A deck written apart from the bench: SLEEP at 1 in the operating point, then a
 # fall of 10 ps from 20 % to 80 % at 1 ns, A=0, 0.5 fF, 1 ps steps. It
 # matches the long case of the bench, whose window must start at the
 # fall and find the same peak at the same time. The cell is the first
