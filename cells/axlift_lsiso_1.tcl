@@ -58,9 +58,8 @@ proc axlift_lsiso_1 {outdir} {
     }
 
     # A gates joined above the row, AB gates likewise.  The A contact
-    # is placed at the left edge because lef write -hide obstructs the
-    # whole span of inner metal 1 between the rails, and a pin under it
-    # could not be reached.
+    # is placed at the left edge, clear of the inner metal 1, so that a
+    # via lands on the pin.
     rect poly 0.39 0.965 4.25 1.115
     axlift::polycontact 0.44 1.10
     rect poly 4.53 0.965 5.41 1.115

@@ -240,8 +240,10 @@ proc axlift::finish {outdir class site} {
     load $mag -silent
     select top cell
     gds write [file join $outdir gds $cell.gds]
+    # Without -hide, as the kit's LEF is: -hide covers the inner metal 1
+    # with one obstruction, and the router then found no access to A.
     set lef [file join $outdir lef $cell.lef]
-    lef write $lef -hide
+    lef write $lef
     header $lef "# $cell.lef: written by Magic lef write from cells/$cell.tcl"
 }
 
