@@ -283,7 +283,8 @@ The specification bounds both at 10 %. With A at 0, X holds at VGND. With A at
 1, X first dips below VGND by up to 0.17 V at ss_n40C_1v60, as N falls and
 couples through the gate-drain capacitance of the output inverter into the
 0.5 fF load, and then rises to VPWR. This row is not met and stands in the
-open list. The first layout of the cell, two NOR2 gates, glitched X to between
+open list. The kit's and2_1, buf_1 and a pair of inv_1, from their schematic
+netlists, dip by 16 % to 23 % of VPWR on the same edge and load. The first layout of the cell, two NOR2 gates, glitched X to between
 23 % and 33 % of VPWR with A at 0.
 
 5.3 axlift_lsiso_1
