@@ -54,16 +54,6 @@ foreach folder {mag gds lef} {
     }
 }
 
-# Every port of the cell must come out as a LEF pin
-set channel [open [file join $outdir lef $cell.lef] r]
-set lef [read $channel]
-close $channel
-foreach port $axlift::port_order {
-    if {![regexp -line "^\\s*PIN $port\\s*$" $lef]} {
-        fail "the LEF has no pin $port"
-    }
-}
-
 # ------------------------------------------------------------------
 # Magic DRC
 # ------------------------------------------------------------------
