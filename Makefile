@@ -38,10 +38,10 @@ PICTURES   := $(CELLS:%=build/doc/%.png)
 TIMING     := build/doc/cell_timing.rst
 
 .PHONY: all views layouts netlists rules extracted char liberty models pins
-.PHONY: pictures timing render blackbox test unit signoff clean
+.PHONY: pictures timing render blackbox block test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views liberty models blackbox pictures timing
+all: views liberty models blackbox pictures timing block
 
 views: layouts netlists rules
 
@@ -141,6 +141,45 @@ $(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
 	tclsh verilog/blackbox.tcl -out $@ $(CHAR_CELLS)
 
 # ------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------
+
+# The netlist is committed beside its lane table; the flow reads the
+# fresh one, and the rebuilt check compares the two.
+BLOCK       := build/block/axlift_routed
+ROUTE       := flow/route
+ROUTE_CODE  := $(ROUTE)/route.tcl $(ROUTE)/vddl.tcl $(ROUTE)/stack.tcl $(ROUTE)/stages.tcl $(ROUTE)/block.sdc
+KIT_GDS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+BLOCK_TIMES := tt_025C_1v80:nom ss_n40C_1v60:max
+OPENROAD    := BLOCK_DIR=build/block openroad -exit
+
+block: $(BLOCK).gds build/block/timing.rpt
+
+$(BLOCK).v: $(ROUTE)/lanes.txt $(ROUTE)/netlist.tcl $(CELLS:%=lef/%.lef)
+	tclsh $(ROUTE)/netlist.tcl -out $@ $(CELLS)
+
+$(BLOCK).odb: $(BLOCK).v $(ROUTE_CODE) $(CELLS:%=lef/%.lef) lib/axlift__tt_025C_1v80.lib
+	@rm -f $(BLOCK).def $@
+	@$(OPENROAD) $(ROUTE)/route.tcl > build/block/route.log 2>&1 \
+	    || { tail -30 build/block/route.log; rm -f $(BLOCK).def $@; exit 1; }
+	@grep -a '^stage \|^route.tcl:' build/block/route.log
+
+$(BLOCK).gds: $(BLOCK).odb $(ROUTE)/gds.tcl $(LAYOUTS)
+	@$(MAGIC) $(ROUTE)/gds.tcl $(BLOCK).def $@ $(KIT_GDS) $(LAYOUTS) > build/block/gds.log 2>&1 \
+	    || { tail -20 build/block/gds.log; rm -f $@; exit 1; }
+	@grep -a '^gds.tcl:' build/block/gds.log
+
+# One OpenROAD session for each corner, with its own RC rules
+build/block/timing_%.rpt: $(BLOCK).odb $(ROUTE)/timing.tcl $(ROUTE)/slack.tcl $(ROUTE)/stages.tcl $(ROUTE)/block.sdc lib/axlift__%.lib
+	@CORNER=$* RULES=$(lastword $(subst :, ,$(filter $*:%,$(BLOCK_TIMES)))) \
+	    $(OPENROAD) $(ROUTE)/timing.tcl > build/block/timing_$*.log 2>&1 \
+	    || { tail -30 build/block/timing_$*.log; rm -f $@; exit 1; }
+	@grep -a '^stage ' build/block/timing_$*.log | sed 's/^/timing $*: /'
+
+build/block/timing.rpt: $(foreach pair,$(BLOCK_TIMES),build/block/timing_$(firstword $(subst :, ,$(pair))).rpt)
+	@for report in $^; do head -4 $$report; done | tee $@
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
@@ -152,6 +191,7 @@ test:
 	$(STAGE) $(MAKE) --no-print-directory pins || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox timing || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) render || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory block || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
@@ -161,7 +201,7 @@ test:
 unit: $(EXTRACTED)
 	tclsh tests/all.tcl
 
-signoff: views liberty models blackbox timing
+signoff: views liberty models blackbox timing block
 	signoff run $(CONFIG)
 
 clean:

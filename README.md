@@ -12,8 +12,9 @@ On a fresh machine, from the project root:
 |---|---|
 | `make` | builds every view into build/: layouts, GDS and LEF from Magic, schematic netlists from xschem, the well-rule table, the extracted netlists, the Liberty of each corner from the project's ngspice runs, the Verilog models with their specify delays, the blackbox file of the cells for Yosys (`read_verilog -lib verilog/axlift__blackbox.v`), the layout pictures and the typical timing table |
 | `make -jN` | the same, with the characterisation in parallel: one ngspice session for each cell and corner, up to N at a time |
+| `make block` | places and routes the routed block of flow/route/ with OpenROAD beside kit cells, writes its GDS with Magic into build/block, and times it with OpenRCX parasitics at tt_025C_1v80 and ss_n40C_1v60 (build/block/timing.rpt); `make` includes it |
 | `make render` | renders doc/*.rst to HTML with docutils and fails on any markup warning |
-| `make test` | builds the views and the Liberty, checks that every signal pin takes a via, renders the documents, runs the unit tests (`tclsh tests/all.tcl`, one process for each test file) and then `signoff run signoff/axlift.toml` |
+| `make test` | builds the views and the Liberty, checks that every signal pin takes a via, renders the documents, builds the routed block, runs the unit tests (`tclsh tests/all.tcl`, one process for each test file) and then `signoff run signoff/axlift.toml` |
 
 CI runs `bash .ci/run`, which installs the Debian packages it needs (docutils among them, so the render uses /usr/bin/rst2html5) and calls `make test` with an empty HOME.
 
@@ -31,6 +32,8 @@ CI runs `bash .ci/run`, which installs the Debian packages it needs (docutils am
 | Yosys blackbox file | build/blackbox | verilog/axlift__blackbox.v |
 | pictures and rendered documents | build/doc | |
 | well-rule and timing tables | build/doc | doc/well_rules.rst, doc/cell_timing.rst |
+| routed block netlist | build/block | flow/route/axlift_routed.v |
+| routed block DEF, ODB, GDS, SPEF, timing | build/block | none |
 
 Sign-off checks that each committed copy equals the one just built.
 
