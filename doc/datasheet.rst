@@ -167,6 +167,58 @@ cell's GDS with the kit's layer colours.
 
    axlift_lsiso_1, double height
 
+4.2 Routed block
+----------------
+
+Every built row cell is placed and routed by OpenROAD among kit cells in a
+small block, which the sign-off's routed check takes through DRC and LVS. The
+block has six lanes. Each takes an island input through one or two row cells
+into a sky130_fd_sc_hd__dfxtp_1 and out through a sky130_fd_sc_hd__buf_2, and
+a seventh register drives every SLEEP pin through a buffer. Its figures are
+listed below.
+
+==================  ============================================================
+Item                Value
+==================  ============================================================
+die                 50.60 um x 32.64 um
+core                39.56 um x 21.76 um, eight unithd and four unithddbl rows
+row cells           3 axlift_lslh_1, 3 axlift_iso0_1, 3 axlift_lsiso_1
+kit cells           7 dfxtp_1, 7 buf_2, 4 clkbuf_4 of the clock tree,
+                    10 tapvpwrvgnd_1, 77 fillers
+utilisation         50 % of the core, fillers excluded
+island cells        on three double rows, 3 stacked pairs, 2 flipped,
+                    5 beside a kit cell
+routing             met1 to met4, no violation after detailed routing
+==================  ============================================================
+
+VDDL is the secondary supply of the core's voltage domain. Met3 straps
+0.60 um wide run between the rails, one along the middle of each unithd row,
+and met4 stripes join them to a VDDL pin on met4 at the block edge, beside
+the VPWR and VGND stripes. The grid generator does not connect the cells'
+VDDL pins, so the flow drops an M2M3_PR via wherever a strap crosses a cell's
+VDDL track, two in each island cell. The via's met2 is 0.28 um wide on the
+0.26 um track. Nor does the grid generator see the cells' met2, so each VDDL
+track is covered by a met2 obstruction 0.15 um wider on every side while the
+grid is built, which keeps the rail via stacks of VPWR and VGND off the track.
+``check_power_grid`` finds every VPWR, VGND and VDDL shape connected.
+
+The block is timed with a clock period of 10 ns, island inputs arriving 2 ns
+after the clock edge and parasitics extracted by OpenRCX with the kit's
+calibre rules. The plan sets no frequency for the always-on clock, and 10 ns
+leaves the slowest arc of the block, the A to X fall of axlift_lsiso_1 at
+ss_n40C_1v60 with VDDL at 1.00 V, room to spare. The slacks are listed below.
+
+=============  ==========  =============  ============  ====================================
+Corner         RC rules    Setup slack    Hold slack    Worst path through a row cell
+=============  ==========  =============  ============  ====================================
+tt_025C_1v80   nom         6.58 ns        0.56 ns       d_clamp1, lsiso_1 A to X, register D
+ss_n40C_1v60   max         3.94 ns        1.21 ns       d_clamp1, lsiso_1 A to X, register D
+=============  ==========  =============  ============  ====================================
+
+On that path at ss_n40C_1v60, OpenSTA gives the lsiso_1 arc 4.12 ns, and the
+Liberty table interpolated by hand at the path's 0.10 ns input slew and
+3.0 fF load gives 4.11 ns.
+
 5. Measured figures
 ===================
 

@@ -44,7 +44,7 @@ tells whether each covering test exists yet.
        vertical stripe across the VPWR band (y = 1.305 um to 4.135 um).
      - drc and abutment of axlift_lslh_1. Routed block of three or more rows
        with island cells stacked and beside kit cells.
-     - drc, abutment: yes. Routed block: not yet.
+     - drc, abutment, routed block: yes.
    * - R2
      - The corners missed the worst case of the DCVS pair.
      - A plain pair at VDDL = 0.90 V fell in 1.2 ns at ss and 100 C but in
