@@ -215,9 +215,9 @@ tt_025C_1v80   nom         6.58 ns        0.56 ns       d_clamp1, lsiso_1 A to X
 ss_n40C_1v60   max         3.94 ns        1.21 ns       d_clamp1, lsiso_1 A to X, register D
 =============  ==========  =============  ============  ====================================
 
-On that path at ss_n40C_1v60, OpenSTA gives the lsiso_1 arc 4.12 ns, and the
-Liberty table interpolated by hand at the path's 0.10 ns input slew and
-3.0 fF load gives 4.11 ns.
+On that path at ss_n40C_1v60, OpenSTA gives the lsiso_1 arc 4.124 ns, and the
+Liberty table, interpolated linearly in slew and load at the path's 0.10 ns
+input slew and 3.4 fF load, gives 4.124 ns (tests/route.test, timing-lib).
 
 5. Measured figures
 ===================

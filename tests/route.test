@@ -309,5 +309,105 @@ test route-5.6 {gds.tcl stops on a DEF that names a cell of no GDS} -setup {
         [file join $route gds.tcl] $def [file join $scratch garbled.gds] $cell]
 } -result {1 {{gds.tcl: no GDS for nocell}}}
 
+# ------------------------------------------------------------------
+# OpenSTA's arc delay against the Liberty table
+# ------------------------------------------------------------------
+
+# Linear interpolation in both indices of a table, inside its range
+proc interpolate {slews loads rows slew load} {
+    foreach {axis value} [list $slews $slew $loads $load] name {low_slew low_load} {
+        if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+            error "$value lies outside the index [lindex $axis 0] to [lindex $axis end]"
+        }
+        set at 0
+        while {$at < [llength $axis] - 2 && $value > [lindex $axis [expr {$at + 1}]]} {
+            incr at
+        }
+        set $name $at
+    }
+    set i $low_slew
+    set j $low_load
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews [expr {$i + 1}]]
+    set c0 [lindex $loads $j]
+    set c1 [lindex $loads [expr {$j + 1}]]
+    set u [expr {($slew - $s0) / ($s1 - $s0)}]
+    set v [expr {($load - $c0) / ($c1 - $c0)}]
+    set row0 [lindex $rows $i]
+    set row1 [lindex $rows [expr {$i + 1}]]
+    expr {(1 - $u) * (1 - $v) * [lindex $row0 $j] + (1 - $u) * $v * [lindex $row0 [expr {$j + 1}]]
+        + $u * (1 - $v) * [lindex $row1 $j] + $u * $v * [lindex $row1 [expr {$j + 1}]]}
+}
+
+# The table of one arc of a cell, as {slews loads rows}
+proc libertyTable {path cell related kind} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "$path has no cell $cell"
+    }
+    set text [string range $text $start end]
+    set timing [string first "related_pin : \"$related\";" $text]
+    set table [string first "$kind (" $text $timing]
+    if {$timing < 0 || $table < 0} {
+        error "$cell in $path has no $kind from $related"
+    }
+    set body [string range $text $table [string first "\}" $text $table]]
+    set found [regexp -all -inline {(index_1|index_2|values) \(([^;]*)\);} $body]
+    if {[llength $found] != 9} {
+        error "the $kind table of $cell is not index_1, index_2 and values"
+    }
+    lassign [lmap {all name value} $found {string map {\" "" \\ "" , " " \n " "} $value}] slews loads values
+    set size [llength $loads]
+    set rows {}
+    for {set k 0} {$k < [llength $values]} {incr k $size} {
+        lappend rows [lrange $values $k [expr {$k + $size - 1}]]
+    }
+    list $slews $loads $rows
+}
+
+# The slew into a cell, its load and delay on the reported path
+proc reportedArc {path instance} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set before ""
+    foreach line $lines {
+        if {[regexp "^\\s*(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\S+ (\\^|v) $instance/X " $line -> load slew delay edge]} {
+            if {![regexp {^\s*\S+\s+(\S+)\s} $before -> input]} {
+                error "$path gives no slew before $instance"
+            }
+            return [list $input $load $delay $edge]
+        }
+        set before $line
+    }
+    error "$path has no arc of $instance"
+}
+
+test timing-lib-1 {OpenSTA's lsiso_1 arc at ss_n40C_1v60 matches the Liberty table within 1 %} -body {
+    set report [file join $root build block timing_ss_n40C_1v60.rpt]
+    lassign [reportedArc $report clamp1_1] slew load delay edge
+    set kind [expr {$edge eq "v" ? "cell_fall" : "cell_rise"}]
+    lassign [libertyTable [file join $root lib axlift__ss_n40C_1v60.lib] axlift_lsiso_1 A $kind] slews loads rows
+    set table [interpolate $slews $loads $rows $slew $load]
+    list $kind [expr {abs($delay / $table - 1) <= 0.01 ? "agree" : "OpenSTA $delay ns, table $table ns"}]
+} -result {cell_fall agree}
+
+test timing-lib-2 {interpolation between unequal corners, in both directions} -body {
+    list [interpolate {0 1} {0 1} {{1 2} {3 5}} 0.5 0.5] [interpolate {0 1} {0 1} {{5 3} {2 1}} 0.5 0.5]
+} -result {2.75 2.75}
+
+test timing-lib-3 {a point outside the index fails} -body {
+    interpolate {0.01 1.5} {0.0005 0.16} {{1 2} {3 4}} 1.6 0.01
+} -returnCodes error -result {1.6 lies outside the index 0.01 to 1.5}
+
+test timing-lib-4 {a report without the arc fails} -body {
+    set path [file join $scratch empty.rpt]
+    close [open $path w]
+    reportedArc $path clamp1_1
+} -returnCodes error -match glob -result {*empty.rpt has no arc of clamp1_1}
+
 file delete -force $scratch
 cleanupTests

@@ -83,7 +83,7 @@ stage report {
     close $channel
 
     sta::redirect_file_append_begin $report
-    report_checks -through $row_pins -path_delay max -fields {slew cap} -digits 3
+    report_checks -through $row_pins -path_delay max -fields {slew cap} -digits 4
     report_checks -path_delay min -digits 3
     sta::redirect_file_end
 
