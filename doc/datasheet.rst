@@ -510,6 +510,55 @@ gives no 1. iso0_1 ignores VPB and VNB, which are its wells. tests/models.test
 holds the runs and compares every supply and input level of each model with
 them in Icarus Verilog, with and without USE_POWER_PINS.
 
+6.4 Clock-pin capacitance
+-------------------------
+
+The CLK capacitance of lsdff_1 and icgiso_1 in the Liberty is checked by a
+second measurement, the small-signal bench benches/clock_cap.tcl. It holds D
+of lsdff_1 at 0 and GATE and SLEEP of icgiso_1 at VPWR and 0, steps the DC
+bias of CLK from 0 V to VPWR in 20 mV steps, and at each step reads
+imag(I) / (2 pi f V) at 10 kHz. The figure is the mean over the bias range,
+taken by the trapezoidal rule. The Liberty value is the mean of
+rise_capacitance and fall_capacitance, or capacitance where the pin states
+neither, and the spec row clock_cap_error allows 10 % between the two. The
+bench fails if the same sweep at 1 kHz differs by more than 0.5 %, because
+the pin was then swept above its low-frequency limit.
+
+One bias point is not enough, because the first clock inverter has a Miller
+peak at its trip point. The table below gives the bench on the kit's
+sky130_fd_sc_hd__dfxtp_1 as extracted by ``signoff extract``, with 0.49 fF of
+wiring on CLK, beside the charge over swing of 0.089 ns edges (0.053 ns from
+20 % to 80 %).
+
+=============  ======  =================  =============  =============  =======
+Corner         Swept   Peak               Ramp charge,   Half-period    Kit
+               mean                       rise / fall    charge         Liberty
+=============  ======  =================  =============  =============  =======
+tt_025C_1v80   2.039   8.88 at 0.80 V     1.741 / 1.620  2.037          1.794
+ss_n40C_1v60   1.892   11.81 at 0.68 V    1.564 / 1.485  1.911          1.500
+=============  ======  =================  =============  =============  =======
+
+All capacitances are in fF. The pin reads 1.72 fF at 0 V at both corners, and
+1.51 fF and 1.54 fF at VPWR.
+
+The swept mean is the charge that the pin takes while the cell moves slowly
+from one operating point to the next, wiring included. A transient edge
+delivers the same charge only once every inner node has settled, so the
+bench matches the charge over a whole half period of CLK (5 ns), within
+0.1 % at tt and 1.0 % at ss_n40C_1v60. The charge over the ramp alone is 14 %
+to 22 % smaller. When the ramp ends the two clock inverters are still
+switching, and the charge that their Miller feedback returns through the pin
+(the gate-drain capacitance of the first inverter and 0.22 fF of wiring
+between CLK and its output) arrives later. The characteriser integrates
+the input charge over the whole window of each edge, so the bench and the
+Liberty count the same charge. The kit's Liberty lies close to the ramp
+figures, and the bench reads 14 % (tt) and 26 % (ss_n40C_1v60) above it.
+
+At ss_n40C_1v60 the peak is 0.1 V wide, and the 20 mV sweep reads 0.9 %
+below a 4 mV one. A sweep cannot see charge from a jump of the operating
+point, such as a latch that regenerates as CLK passes its trip point, which
+only a transient includes. tests/clock_cap.test repeats these runs.
+
 7. Typical timing
 =================
 
