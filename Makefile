@@ -2,7 +2,7 @@
 # Makefile: builds every view of the axlift library
 # ------------------------------------------------------------------
 
-CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1
+CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRC_DIR  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc

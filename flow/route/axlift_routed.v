@@ -1,5 +1,5 @@
 // axlift_routed.v: written by flow/route/netlist.tcl from lanes.txt
-module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shift2, q_shift2, d_clamp0, q_clamp0, d_clamp1, q_clamp1, d_clamp2, q_clamp2);
+module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shift2, q_shift2, d_clamp0, q_clamp0, d_clamp1, q_clamp1, d_clamp2, q_clamp2, d_capture, q_capture);
   input  clk;
   input  sleep;
   input  d_shift0;
@@ -8,12 +8,14 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   input  d_clamp0;
   input  d_clamp1;
   input  d_clamp2;
+  input  d_capture;
   output q_shift0;
   output q_shift1;
   output q_shift2;
   output q_clamp0;
   output q_clamp1;
   output q_clamp2;
+  output q_capture;
   wire   sleep_q;
   wire   sleep_b;
   wire   shift0_n1;
@@ -31,6 +33,9 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   wire   clamp1_q;
   wire   clamp2_n1;
   wire   clamp2_q;
+  wire   capture_n1;
+  wire   capture_n2;
+  wire   capture_q;
 
   // Registered sleep, for every SLEEP pin
   sky130_fd_sc_hd__dfxtp_1 sleep_reg (.CLK(clk), .D(sleep), .Q(sleep_q));
@@ -68,4 +73,10 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   axlift_lsiso_1 clamp2_1 (.A(d_clamp2), .SLEEP(sleep_b), .X(clamp2_n1));
   sky130_fd_sc_hd__dfxtp_1 clamp2_reg (.CLK(clk), .D(clamp2_n1), .Q(clamp2_q));
   sky130_fd_sc_hd__buf_2 clamp2_buf (.A(clamp2_q), .X(q_clamp2));
+
+  // Lane capture
+  axlift_lsdff_1 capture_1 (.D(d_capture), .CLK(clk), .Q(capture_n1));
+  axlift_lsdff_1 capture_2 (.D(capture_n1), .CLK(clk), .Q(capture_n2));
+  sky130_fd_sc_hd__dfxtp_1 capture_reg (.CLK(clk), .D(capture_n2), .Q(capture_q));
+  sky130_fd_sc_hd__buf_2 capture_buf (.A(capture_q), .X(q_capture));
 endmodule
