@@ -343,3 +343,144 @@ the clamp needs no inverter of SLEEP. In the schematic sweep at ss_n40C_1v60
 the headers left the lowest switching VDDL at 0.85 V with the 0.42/0.8 um
 pull-ups of axlift_lslh_1, against 0.88 V with 0.42/0.35 um pull-ups, so the
 long pull-ups were kept.
+
+5.5 Device sizes of axlift_lsdff_1
+----------------------------------
+
+The master of axlift_lsdff_1 is a sense amplifier at VPWR. While CLK is low,
+MPC1 and MPC2 hold its nodes S and R at VPWR and the tail MT is off, so no
+path joins VPWR to VGND whatever D does (case S1). On the CLK rise, MT pulls
+the common source T of the input pair low, and the side whose input is high
+pulls its node down through MN1 or MN2 until the cross-coupled pair latches.
+D drives MI1 and its complement DB, made at VDDL by the island inverter MPI
+and MNI, drives MI2. MSH joins the pair's drains X and Y with its gate at
+VPWR, so that a D that changes while CLK is high keeps the low node low. A
+NAND2 SR latch at VPWR holds Q while the master precharges: S low sets Q and
+R low clears it. The devices are listed below.
+
+=========  =============  ==============  ===========================================
+Device     Type           W/L um          Role
+=========  =============  ==============  ===========================================
+MPC1 MPC2  pfet_01v8_hvt  0.42/0.15       precharge of S and R while CLK is low
+MP1 MP2    pfet_01v8_hvt  0.42/0.15       cross-coupled pull-ups of S and R
+MN1 MN2    nfet_01v8      0.65/0.15       cross-coupled pull-downs, S to X and R to Y
+MI1 MI2    nfet_01v8      1.50/0.15       input pair, gates D and DB
+MT         nfet_01v8      0.65/0.15       tail, gate CLK
+MSH        nfet_01v8      0.42/0.15       joins X and Y, gate VPWR
+MPI        pfet_01v8      2 x 1.50/0.15   island inverter, in the island
+MNI        nfet_01v8      0.65/0.15       island inverter
+MA1 MA2    pfet_01v8_hvt  0.57/0.15       NAND2 of S and QB, output Q
+MA3 MA4    nfet_01v8      0.65/0.15       NAND2 of S and QB, in series
+MB1 MB2    pfet_01v8_hvt  0.57/0.15       NAND2 of R and Q, output QB
+MB3 MB4    nfet_01v8      0.65/0.15       NAND2 of R and Q, in series
+=========  =============  ==============  ===========================================
+
+The input pair and the tail were swept on the schematic in ngspice with the
+combined models, one thread and a time step of at most 5 ps. Each inner node
+carried 1 fF and Q 5 fF, the edges took 50 ps, CLK had a period of 10 ns and D
+changed at each CLK fall, 5 ns before the next rise, through the sequence
+1 0 0 1 1 0. VDDL was held at 0.90 V, so the six corners reduce to their three
+sets of devices, temperature and VPWR. Every size captured every bit at every
+corner. The clock-to-Q delays, rising and falling, are given below in ps.
+
+========  ========  ============  ============  ============
+MI1 MI2   MT        tt, 25 C      ss, 100 C     ss, -40 C
+W um      W um      1.80 V        1.60 V        1.60 V
+========  ========  ============  ============  ============
+1.0       0.42      596 / 599     775 / 798     1200 / 1311
+1.0       0.65      533 / 542     675 / 707     1077 / 1209
+1.0       1.00      487 / 502     610 / 647     999 / 1145
+1.5       0.42      485 / 504     647 / 683     896 / 1070
+1.5       0.65      421 / 449     548 / 592     778 / 978
+1.5       1.00      375 / 409     483 / 533     704 / 921
+2.0       0.42      441 / 469     597 / 639     782 / 1000
+2.0       0.65      377 / 414     498 / 548     667 / 914
+2.0       1.00      330 / 375     432 / 489     594 / 860
+3.0       0.42      405 / 446     561 / 609     696 / 981
+3.0       0.65      340 / 391     459 / 517     582 / 897
+3.0       1.00      292 / 352     392 / 457     509 / 845
+========  ========  ============  ============  ============
+
+At VDDL = 0.80 V every size still captured at tt and at ss and 100 C, and no
+size captured a 0 at ss and -40 C. There DB had not reached the threshold of
+MI2 within the 5 ns of setup, so below 0.90 V the island inverter, not the
+master, sets the floor whatever the pair and the tail. The extracted netlist
+captured at 0.86 V and lost the 0 at 0.84 V at ss_n40C_1v60 with the same
+setup.
+
+A 1.5 um input pair was chosen. The 2.0 um pair of the first probe is 14 %
+faster rising and 7 % faster falling at ss and -40 C, but it loads DB with
+0.5 um more gate, which delays DB there by 9 % (2.34 ns against 2.15 ns to
+90 % of VDDL), and D with as much. The 1.5 um devices stand in the p-substrate
+columns beside the island below the poly that carries D, clear of the VPWR
+rail. The tail is 0.65 um, one finger the height of the nmos row. A 1.0 um
+tail is 10 % and 6 % faster at ss and -40 C but adds 0.35 um of gate to CLK,
+whose load already exceeds the kit register's, and a 0.42 um tail is 15 %
+slower rising.
+
+The island pfet was swept alone at ss and -40 C, loaded by MNI, the gate of
+MI2 and 1 fF. The times from the D fall to DB at 95 % of VDDL are given below
+in ns for each width of the two fingers of MPI.
+
+===========  =======  =======  =======  =======
+VDDL         0.75 um  1.00 um  1.50 um  2.00 um
+===========  =======  =======  =======  =======
+1.00 V       0.80     0.67     0.59     0.53
+0.90 V       3.27     2.96     2.88     2.76
+===========  =======  =======  =======  =======
+
+At 0.85 V DB took 7.0 ns to 7.9 ns for every width. The pfet's threshold at
+ss and -40 C lies near 0.9 V, so width buys little, because the drain
+junction grows with it. Two fingers of 1.50 um bring DB to 90 % of VDDL in
+2.51 ns and to 95 % in 2.88 ns at 0.90 V, where the first probe's inverter
+had reached 0.79 V within 2.7 ns, and fingers of 2.00 um would gain 4 % for a
+wider island. MNI is 0.65 um, the height of the nmos row.
+
+The NAND2 gates drive Q and QB themselves. Their hvt pull-ups are 0.57 um,
+the height left inside the VPWR well above the S and R pads, and their
+pull-downs 0.65 um, the height of the nmos row.
+
+The minimum CLK low pulse width is 1.00 ns with 50 ps edges. Both master
+nodes must be back near VPWR at the next rise, or the next evaluation starts
+from a lower common level and slows or fails. On the extracted netlist with a
+4 ns clock, the lower of S and R stood at 98 % of VPWR or more at every rise
+at all six corners after a 1.00 ns low, and clock-to-Q was within 1 % of its
+value after a 1.20 ns low. After 0.90 ns it stood at 94 % at
+ss_n40C_1v60_vddl1v80, after 0.80 ns at 85 % with the falling delay 26 %
+longer, and after 0.70 ns captures failed at three of the four ss corners.
+The schematic
+was restored within 0.70 ns, since the extraction adds 2.3 fF of wiring on S
+and 2.1 fF on R, and the precharge also recharges X, Y and T through MN1 and
+MN2. With MPC1 and MPC2 widened to 0.84 um in the extracted netlist, S took
+0.43 ns instead of 0.83 ns to reach 95 % at ss_n40C_1v60_vddl1v80, but their
+gates would add about 1 fF to CLK, so they stay at 0.42 um.
+
+On the extracted netlist with 5 fF on Q and the sweep's timing, clock-to-Q is
+410 ps rising and 462 ps falling at tt_025C_1v80, 570 ps and 659 ps at
+ss_100C_1v60 and 673 ps and 759 ps at ss_n40C_1v60, and 1083 ps and 1321 ps at
+ss and -40 C with VDDL = 0.90 V, where a run with a five times smaller time
+step agreed within 0.02 %. The CLK pin draws 7.0 fC in the 200 ps around a
+50 ps rise at tt, 3.9 fF of charge over swing, against 1.7 fF for the
+schematic and 1.33 fF for the kit's sky130_fd_sc_hd__dfxtp_1 schematic in the
+same deck. The extraction
+puts 2.1 fF of wiring on CLK, because MPC1 and MPC2 sit in the VPWR well
+pieces at the two cell edges and CLK runs the width of the cell to reach them
+and MT. In this figure lsdff_1 loses to the kit. With CLK low, VDDL at 0.80 V,
+at 0 V and floating behind 1 Gohm, and D toggling between 0 and 0.80 V, three
+extracted copies drew 1.1 nA from VPWR together at ss and 100 C and 0.4 nA at
+ss and -40 C.
+
+The layout is 18 double-height sites, 45.04 um2. The precharge and
+cross-coupled pfets stand in the lower half at the two edges, MN1, MT, MNI
+and MN2 in the lower nmos row, and MI1 and MI2 in the p-substrate columns on
+either side of the island, which holds MPI below its VDDL track. The NAND2
+gates fill the upper half at the edges, and MSH stands above MI1 with its
+gate pad on the VPWR rail. S and R rise to the slave in li through cuts in
+the li rail.
+
+The decks of these runs stand in tests/cases/probes: lsdff_sweep_tt.sp and
+lsdff_sweep_ss.sp for the pair and the tail, lsdff_island_ss.sp for MPI,
+lsdff_lowpulse_tt.sp and lsdff_lowpulse_ss.sp for the CLK low pulse, and
+lsdff_extracted_tt.sp, lsdff_extracted_ss.sp, lsdff_clock_charge_tt.sp and
+lsdff_sleep_ss.sp on the extracted netlist. The schematic runs use the
+circuit of lsdff_probe.cir.
