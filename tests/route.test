@@ -386,9 +386,21 @@ proc reportedArc {path instance} {
     error "$path has no arc of $instance"
 }
 
+# The instance of a cell on the reported path; which lane's lsiso_1
+# the worst path takes depends on the placement.
+proc reportedInstance {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*\\S+\\s+\\S+\\s+\\S+\\s+\\S+ (?:\\^|v) (\\S+)/X \\($cell\\)" $text -> instance]} {
+        error "$path has no arc of a $cell"
+    }
+    return $instance
+}
+
 test timing-lib-1 {OpenSTA's lsiso_1 arc at ss_n40C_1v60 matches the Liberty table within 1 %} -body {
     set report [file join $root build block timing_ss_n40C_1v60.rpt]
-    lassign [reportedArc $report clamp1_1] slew load delay edge
+    lassign [reportedArc $report [reportedInstance $report axlift_lsiso_1]] slew load delay edge
     set kind [expr {$edge eq "v" ? "cell_fall" : "cell_rise"}]
     lassign [libertyTable [file join $root lib axlift__ss_n40C_1v60.lib] axlift_lsiso_1 A $kind] slews loads rows
     set table [interpolate $slews $loads $rows $slew $load]
