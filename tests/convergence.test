@@ -136,6 +136,43 @@ foreach {number vddl} {1 0.81 2 0.80} {
 }
 
 # ------------------------------------------------------------------
+# Lowest VDDL at which lsdff_1 captures D
+# ------------------------------------------------------------------
+
+# At ss_n40C_1v60 the search finds 0.76 V. At that point Q must move as
+# fast at both steps; one step below it the search's verdicts must
+# agree, since Q then never moves and has no time to compare.
+proc lsdffPoint {vddl step} {
+    set child [interp create]
+    $child eval [list source [file join $::benches lsdff_vmin.tcl]]
+    $child eval [list set ::env(SIGNOFF_DIR) [runFolder]]
+    set deck [$child eval [list point_deck [header ss -40] [extracted axlift_lsdff_1] 1.6 $vddl $step]]
+    set text [$child eval [list spice::run floor $deck]]
+    interp delete $child
+    spice::figures $text {fall_ns rise_ns}
+}
+
+proc lsdffVerdicts {start step} {
+    set child [interp create]
+    $child eval [list source [file join $::benches lsdff_vmin.tcl]]
+    $child eval [list set ::env(SIGNOFF_DIR) [runFolder]]
+    $child eval [list set max_step_ps $step]
+    set deck [$child eval [list vmin_deck [header ss -40] [extracted axlift_lsdff_1] 1.6 $start 2]]
+    set text [$child eval [list spice::run floor $deck]]
+    set lowest [$child eval [list lowest_switching $text $start 1.6 2]]
+    interp delete $child
+    return $lowest
+}
+
+test floor-3 {lsdff_1 at 0.76 V and ss_n40C_1v60: the same times at a five times smaller step} -body {
+    agreeAll [lsdffPoint 0.76 50] [lsdffPoint 0.76 10]
+} -result {fall_ns rise_ns}
+
+test floor-4 {lsdff_1 at ss_n40C_1v60: 0.76 V captures and 0.75 V does not, at both steps} -body {
+    list [lsdffVerdicts 0.76 50] [lsdffVerdicts 0.76 10]
+} -result {0.76 0.76}
+
+# ------------------------------------------------------------------
 # Sleep and stall benches
 # ------------------------------------------------------------------
 

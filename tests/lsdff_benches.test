@@ -82,16 +82,25 @@ test vmin-3 {a missing netlist fails} -body {
 # Capture at 0.90 V
 # ------------------------------------------------------------------
 
+# The stand-in's Q follows with a time constant of 20 ps once CLK has
+# crossed half of VPWR, 50 ps into its 0.1 ns edge, so the step of the
+# same area lies about 70 ps after the edge starts, for either edge.
 test capture-1 {a stand-in that captures above 0.85 V does not miss} -body {
-    runBench lsdff_capture [case floor_085.spice]
-} -result {0 {missed = 0} {}}
+    lassign [runBench lsdff_capture [case floor_085.spice]] status output
+    set lines [split $output \n]
+    regexp {fall_ns = (\S+)} $output -> fall
+    regexp {rise_ns = (\S+)} $output -> rise
+    list $status [lindex $lines 0] [expr {abs($fall - 0.07) < 0.01}] [expr {abs($rise - 0.07) < 0.01}]
+} -result {0 {missed = 0} 1 1}
 
 test capture-2 {a stand-in that captures only above 0.95 V misses} -body {
-    lrange [runBench lsdff_capture [case floor_095.spice]] 0 1
+    lassign [runBench lsdff_capture [case floor_095.spice]] status output
+    list $status [lindex [split $output \n] 0]
 } -result {0 {missed = 1}}
 
 test capture-3 {a corner VDDL does not move the capture level} -body {
-    lrange [runBench lsdff_capture [case floor_085.spice] VDDL 1.8] 0 1
+    lassign [runBench lsdff_capture [case floor_085.spice] VDDL 1.8] status output
+    list $status [lindex [split $output \n] 0]
 } -result {0 {missed = 0}}
 
 # ------------------------------------------------------------------
