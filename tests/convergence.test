@@ -188,6 +188,13 @@ test sleep-1 {lsiso_1 in sleep at ss_n40C_1v60: the same figures at a five times
     spice::agree x_pct [dict get $coarse x_pct] [dict get $fine x_pct] $tolerance 0.01
 } -result 1
 
+test sleep-2 {lsdff_1 with CLK low at ss_n40C_1v60: the same current at a five times smaller step} -body {
+    set corner [dict merge $ss_cold [dict create HEADER [header ss -40] NETLIST [extracted axlift_lsdff_1]]]
+    set coarse [runDivided lsdff_sleep {max_step_ps} 1 $corner]
+    set fine [runDivided lsdff_sleep {max_step_ps} 5 $corner]
+    spice::agree iq_vpwr_max_na [dict get $coarse iq_vpwr_max_na] [dict get $fine iq_vpwr_max_na] $tolerance
+} -result 1
+
 # The stall at ss_n40C_1v60 is the long one, some 570 us
 test stall-1 {lslh_1 stall at ss_n40C_1v60: the same figures at five times smaller steps} -body {
     set corner [dict merge $ss_cold [dict create HEADER [header ss -40] NETLIST [extracted axlift_lslh_1]]]
