@@ -24,6 +24,8 @@ EXTRACTED  := $(CHAR_CELLS:%=build/extracted/%.spice)
 RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
+KIT_FLOP   := sky130_fd_sc_hd__dfxtp_1
+KIT_EXTRACTED := build/extracted/$(KIT_FLOP).spice
 BLACKBOX   := build/blackbox/axlift__blackbox.v
 
 # Documents; the tests render their own cases through the same rule
@@ -41,7 +43,7 @@ TIMING     := build/doc/cell_timing.rst
 .PHONY: pictures timing render blackbox block test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: views liberty models blackbox pictures timing block
+all: views liberty models blackbox pictures timing extracted block
 
 views: layouts netlists rules
 
@@ -86,13 +88,17 @@ build/doc/well_rules.rst: doc/wellrules.tcl
 # Extraction, characterisation, Liberty and Verilog timing
 # ------------------------------------------------------------------
 
-extracted: $(EXTRACTED)
+extracted: $(CELLS:%=build/extracted/%.spice) $(KIT_EXTRACTED)
 char: $(RESULTS)
 liberty: $(LIBERTY)
 models: $(MODELS)
 
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract $(CONFIG) $*
+
+# The kit's flip-flop, the reference of the clock-pin and energy tests
+$(KIT_EXTRACTED):
+	signoff extract $(CONFIG) $(KIT_FLOP)
 
 # One ngspice session for each cell and corner, one on each core
 .SECONDEXPANSION:
@@ -189,7 +195,7 @@ test:
 	@status=0; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) views || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory pins || status=1; \
-	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox timing || status=1; \
+	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) liberty models blackbox timing extracted || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory -j$(JOBS) render || status=1; \
 	$(STAGE) $(MAKE) --no-print-directory block || status=1; \
 	$(STAGE) tclsh tests/all.tcl || status=1; \
@@ -198,7 +204,7 @@ test:
 	$(STAGE) signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-unit: $(EXTRACTED)
+unit: extracted
 	tclsh tests/all.tcl
 
 signoff: views liberty models blackbox timing block

@@ -380,9 +380,15 @@ test clock-cap-input-19 {a missing header fails} -body {
 set dfxtp      sky130_fd_sc_hd__dfxtp_1
 set tolerance  0.03
 
+# make extracts it before the unit tests run; a run of this file alone
+# extracts it here.
 proc extractedDfxtp {} {
     if {[info exists ::dfxtpNetlist]} {
         return $::dfxtpNetlist
+    }
+    set built [file join $::root build extracted $::dfxtp.spice]
+    if {[file isfile $built] && [file size $built] > 0} {
+        return [set ::dfxtpNetlist $built]
     }
     if {[auto_execok signoff] eq ""} {
         error "signoff is not on PATH, so dfxtp_1 cannot be extracted"

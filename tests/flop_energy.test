@@ -46,5 +46,50 @@ test energy-6 {garbled ngspice output fails} -body {
     energy::figures "charge_vpwr_still = 1.0e-15\ncharge_vpwr_toggle = 1.O\n" {supplies VPWR} 1.8 1.0
 } -returnCodes error -result {unparsed figure line 'charge_vpwr_toggle = 1.O'}
 
+# ------------------------------------------------------------------
+# The kit's dfxtp_1 against its own Liberty
+# ------------------------------------------------------------------
+
+# With D still, the cell's energy in a cycle is that of its two CLK
+# edges, which the kit's Liberty gives as the CLK pin's rise_power and
+# fall_power. The bench's 50 ps edges are a 30 ps slew (20 % to 80 %),
+# which lies between the index's second and third entries.
+proc kitClockEnergy {slew} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [string range $text [string first {cell ("sky130_fd_sc_hd__dfxtp_1")} $text] end]
+    set text [string range $text [string first {pin ("CLK")} $text] end]
+    set total 0.0
+    foreach kind {fall_power rise_power} {
+        set at [string first "$kind (" $text]
+        if {![regexp {index_1\("([^"]*)"\);\s*values\("([^"]*)"\);} [string range $text $at end] -> index values]} {
+            error "no $kind of CLK in $path"
+        }
+        set index [split [string map {" " ""} $index] ,]
+        set values [split [string map {" " ""} $values] ,]
+        set k 0
+        while {[lindex $index [expr {$k + 1}]] < $slew} {
+            incr k
+        }
+        set share [expr {($slew - [lindex $index $k]) / ([lindex $index [expr {$k + 1}]] - [lindex $index $k])}]
+        set total [expr {$total + (1 - $share) * [lindex $values $k] + $share * [lindex $values [expr {$k + 1}]]}]
+    }
+    expr {$total * 1000}
+}
+
+test energy-kit-1 {dfxtp_1 with D still draws its Liberty's CLK energy within 10 % at tt} -body {
+    set netlist [file join $root build extracted sky130_fd_sc_hd__dfxtp_1.spice]
+    set figures [energy::measure sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 $netlist [folder]]
+    set bench [dict get $figures still_VPWR]
+    set liberty [kitClockEnergy 0.03]
+    expr {abs($bench / $liberty - 1) <= 0.10 ? "agree" : "bench $bench fJ, Liberty $liberty fJ"}
+} -result agree
+
+test energy-kit-2 {the Liberty reading interpolates between unequal entries} -body {
+    format %.1f [kitClockEnergy 0.0230506]
+} -result 40.3
+
 file delete -force $scratch
 cleanupTests
