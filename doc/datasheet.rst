@@ -172,22 +172,23 @@ cell's GDS with the kit's layer colours.
 
 Every built row cell is placed and routed by OpenROAD among kit cells in a
 small block, which the sign-off's routed check takes through DRC and LVS. The
-block has six lanes. Each takes an island input through one or two row cells
-into a sky130_fd_sc_hd__dfxtp_1 and out through a sky130_fd_sc_hd__buf_2, and
-a seventh register drives every SLEEP pin through a buffer. Its figures are
-listed below.
+block has seven lanes. Six take an island input through one or two row cells
+into a sky130_fd_sc_hd__dfxtp_1 and out through a sky130_fd_sc_hd__buf_2, the
+seventh passes it through two axlift_lsdff_1 in turn, and a further register
+drives every SLEEP pin through a buffer. Its figures are listed below.
 
 ==================  ============================================================
 Item                Value
 ==================  ============================================================
 die                 50.60 um x 32.64 um
 core                39.56 um x 21.76 um, eight unithd and four unithddbl rows
-row cells           3 axlift_lslh_1, 3 axlift_iso0_1, 3 axlift_lsiso_1
-kit cells           7 dfxtp_1, 7 buf_2, 4 clkbuf_4 of the clock tree,
-                    10 tapvpwrvgnd_1, 77 fillers
-utilisation         50 % of the core, fillers excluded
-island cells        on three double rows, 3 stacked pairs, 2 flipped,
-                    5 beside a kit cell
+row cells           3 axlift_lslh_1, 3 axlift_iso0_1, 3 axlift_lsiso_1,
+                    2 axlift_lsdff_1
+kit cells           8 dfxtp_1, 8 buf_2, 3 clkbuf_4 and 1 clkinv_1 of the
+                    clock tree, 10 tapvpwrvgnd_1, 59 fillers
+utilisation         63 % of the core (539 um2), fillers excluded
+island cells        on four double rows, 4 stacked pairs, 3 flipped,
+                    7 beside a kit cell
 routing             met1 to met4, no violation after detailed routing
 ==================  ============================================================
 
@@ -211,8 +212,8 @@ ss_n40C_1v60 with VDDL at 1.00 V, room to spare. The slacks are listed below.
 =============  ==========  =============  ============  ====================================
 Corner         RC rules    Setup slack    Hold slack    Worst path through a row cell
 =============  ==========  =============  ============  ====================================
-tt_025C_1v80   nom         6.58 ns        0.56 ns       d_clamp1, lsiso_1 A to X, register D
-ss_n40C_1v60   max         3.94 ns        1.21 ns       d_clamp1, lsiso_1 A to X, register D
+tt_025C_1v80   nom         6.58 ns        0.56 ns       d_clamp0, lsiso_1 A to X, register D
+ss_n40C_1v60   max         3.96 ns        1.21 ns       d_clamp0, lsiso_1 A to X, register D
 =============  ==========  =============  ============  ====================================
 
 On that path at ss_n40C_1v60, OpenSTA gives the lsiso_1 arc 4.124 ns, and the
