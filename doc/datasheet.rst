@@ -111,7 +111,7 @@ n+ tap (LU.3). Each island therefore carries its own tap.
 4. Cells
 ========
 
-The library holds the nine cells below. Port names follow the kit. Three
+The library holds the nine cells below. Port names follow the kit. Four
 cells are built so far, and the others are planned.
 
 ===============  ======  ===============================  ======  =================  =======
@@ -124,7 +124,7 @@ axlift_lslh_2    double  X = A, twice the output drive    A                     
 axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP              built
 axlift_iso1_1    single  X = A | SLEEP                            A, SLEEP           planned
 axlift_lsiso1_1  double  X = A | SLEEP                    A       SLEEP              planned
-axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                planned
+axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                built
 axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   planned
                          GATE & !SLEEP while CLK is low
 axlift_tapl_1    double  dual-well tap                                               planned
@@ -166,6 +166,12 @@ cell's GDS with the kit's layer colours.
    :width: 65%
 
    axlift_lsiso_1, double height
+
+.. figure:: axlift_lsdff_1.png
+   :alt: layout of axlift_lsdff_1
+   :width: 85%
+
+   axlift_lsdff_1, double height
 
 4.2 Routed block
 ----------------
