@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------
-# cells.tcl: cell table of the combinational cells
+# cells.tcl: cell table of the characterised cells
 # ------------------------------------------------------------------
 
 namespace eval char {
     variable cells [dict create]
 
-    # Cells that the Liberty holds, in its order. axlift_lsiso_1 has its
+    # Cells that the Liberty holds, in its order. axlift_lsdff_1 has its
     # entry below and joins the list once its layout is extracted.
     variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1}
 }
@@ -100,6 +100,63 @@ char::cell axlift_lsiso_1 {
 }
 
 # ------------------------------------------------------------------
+# Flip-flop entries
+# ------------------------------------------------------------------
+
+# A flip-flop gives flop in place of arcs and quiet:
+# flop:       state {IQ IQ_N}, the clock pin and its edge, the data pin
+#             and the next_state function; the output's function is
+#             the state
+# window:     ns that each phase of a clock run is given to settle
+
+char::cell axlift_lsdff_1 {
+    ports    {CLK D VDDL VGND VPWR Q}
+    supplies {
+        VPWR {primary_power  vdd}
+        VDDL {primary_power  vddl}
+        VGND {primary_ground 0}
+    }
+    pins {
+        CLK {input  VPWR}
+        D   {input  VDDL}
+        Q   {output VPWR IQ {!VPWR + VGND}}
+    }
+    flop {
+        state      {IQ IQ_N}
+        clock      CLK
+        edge       rise
+        data       D
+        next_state D
+    }
+    shifter  {type LH data D}
+    window   10
+}
+
+# The kit's flip-flop, on which the tests run the characteriser
+char::cell sky130_fd_sc_hd__dfxtp_1 {
+    ports    {CLK D VGND VNB VPB VPWR Q}
+    supplies {
+        VPWR {primary_power  vdd}
+        VGND {primary_ground 0}
+        VPB  {nwell          vdd}
+        VNB  {pwell          0}
+    }
+    pins {
+        CLK {input  VPWR}
+        D   {input  VPWR}
+        Q   {output VPWR IQ {!VPWR + VGND}}
+    }
+    flop {
+        state      {IQ IQ_N}
+        clock      CLK
+        edge       rise
+        data       D
+        next_state D
+    }
+    window   10
+}
+
+# ------------------------------------------------------------------
 # Access and checks
 # ------------------------------------------------------------------
 
@@ -109,8 +166,16 @@ proc char::entry {name} {
         error "$name is not in the cell table (it has [join [dict keys $cells] {, }])"
     }
     set entry [dict get $cells $name]
-    check_entry $name $entry
+    if {[is_flop $entry]} {
+        check_flop $name $entry
+    } else {
+        check_entry $name $entry
+    }
     return $entry
+}
+
+proc char::is_flop {entry} {
+    dict exists $entry flop
 }
 
 proc char::inputs {entry} {
@@ -302,4 +367,103 @@ proc char::has_state {states wanted} {
         }
     }
     return 0
+}
+
+# A flip-flop entry gets the checks of a combinational one that apply
+# to it, and its flop key must agree with its pins: a rising clock that
+# is an input, a data pin that the next state names, and one output
+# whose function is the state or its complement.
+proc char::check_flop {name entry} {
+    foreach key {ports supplies pins flop window} {
+        if {![dict exists $entry $key]} {
+            error "$name: the cell table gives no $key"
+        }
+    }
+    foreach key {arcs quiet isolation} {
+        if {[dict exists $entry $key]} {
+            error "$name: a flip-flop takes no $key; its runs follow from its flop key"
+        }
+    }
+    set supplies [dict keys [dict get $entry supplies]]
+    set named [concat $supplies [dict keys [dict get $entry pins]]]
+    if {[lsort $named] ne [lsort [dict get $entry ports]]} {
+        error "$name: ports [dict get $entry ports] are not its supplies and pins ($named)"
+    }
+    dict for {port fields} [dict get $entry supplies] {
+        if {[llength $fields] != 2 || [lindex $fields 0] ni {primary_power primary_ground nwell pwell}} {
+            error "$name: supply $port is not {pg_type level}"
+        }
+    }
+
+    set flop [dict get $entry flop]
+    foreach key {state clock edge data next_state} {
+        if {![dict exists $flop $key]} {
+            error "$name: its flop key gives no $key"
+        }
+    }
+    set state [dict get $flop state]
+    if {[llength $state] != 2 || [lindex $state 0] eq [lindex $state 1]} {
+        error "$name: flop state '$state' is not two names, the state and its complement"
+    }
+    foreach variable $state {
+        if {$variable in $named} {
+            error "$name: flop state $variable is also a port"
+        }
+    }
+
+    set inputs [inputs $entry]
+    set outputs [outputs $entry]
+    dict for {pin fields} [dict get $entry pins] {
+        set rail [lindex $fields 1]
+        if {$rail ni $supplies || [lindex [dict get $entry supplies $rail] 0] ne "primary_power"} {
+            error "$name: pin $pin is related to $rail, which is no primary supply of the cell"
+        }
+        if {[lindex $fields 0] eq "output"} {
+            if {[llength $fields] != 4} {
+                error "$name: output $pin is not {output rail function power_down}"
+            }
+            if {[lindex $fields 2] ni $state} {
+                error "$name: the function of $pin is '[lindex $fields 2]', not the flop state [lindex $state 0] or [lindex $state 1]"
+            }
+        } elseif {[lindex $fields 0] ne "input" || [llength $fields] != 2} {
+            error "$name: pin $pin is neither {input rail} nor an output"
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "$name: a flip-flop needs exactly one output, and it has [llength $outputs]"
+    }
+
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    if {$clock ni $inputs} {
+        error "$name: clock pin $clock is no input"
+    }
+    if {$data ni $inputs || $data eq $clock} {
+        error "$name: data pin $data is no input apart from the clock"
+    }
+    if {[dict get $flop edge] ne "rise"} {
+        error "$name: clock edge '[dict get $flop edge]' is not read; only a rising clock is characterised"
+    }
+    if {[llength $inputs] != 2} {
+        error "$name: a flip-flop has its clock and data pins only, and it has inputs [join $inputs {, }]"
+    }
+    set next [dict get $flop next_state]
+    if {[logic::names $next] ne [list $data]} {
+        error "$name: next_state '$next' must name the data pin $data alone"
+    }
+    if {[logic::effect $next $data {}] != 1} {
+        error "$name: next_state '$next' does not follow $data"
+    }
+
+    if {[dict exists $entry shifter]} {
+        if {![dict exists $entry shifter data] || [dict get $entry shifter data] ne $data} {
+            error "$name: the shifter's data pin is not the data pin $data"
+        }
+        if {[dict exists $entry shifter enable]} {
+            error "$name: a shifting flip-flop takes no enable pin"
+        }
+    }
+    if {![string is double -strict [dict get $entry window]] || [dict get $entry window] <= 0} {
+        error "$name: window must be a number of ns above 0"
+    }
 }

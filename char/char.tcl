@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {corners logic cells deck ngspice tables files} {
+foreach part {corners logic cells deck ngspice tables flop floptables files} {
     source [file join $char_folder $part.tcl]
 }
 
@@ -50,6 +50,9 @@ proc char::result_folder {name corner_name} {
 # Runs every measure of a cell in one ngspice session in folder and
 # returns the result
 proc char::session {name corner entry netlist models folder slews loads} {
+    if {[is_flop $entry]} {
+        return [flop::session $name $corner $entry $netlist $models $folder $slews $loads]
+    }
     set plan [plan $name $entry $corner $slews $loads]
     set wanted [dict create]
     foreach run $plan {

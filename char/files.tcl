@@ -4,6 +4,7 @@
 
 namespace eval char {
     variable result_keys {cell corner supplies slews loads thresholds arcs pins quiet leakage}
+    variable flop_keys {cell corner supplies slews loads thresholds flop arcs pins power constraints leakage}
     variable table_keys {
         cell_rise cell_fall rise_transition fall_transition rise_power fall_power
     }
@@ -94,14 +95,8 @@ proc char::check_matrix {what matrix rows columns {rule any}} {
     }
 }
 
-proc char::check_result {result name} {
-    variable result_keys
-    variable table_keys
-    foreach key $result_keys {
-        if {![dict exists $result $key]} {
-            error "it has no $key"
-        }
-    }
+# Corner, supplies and index of any result; returns {rows columns}
+proc char::check_common {result name} {
     if {[dict get $result cell] ne $name} {
         error "it is of [dict get $result cell], not $name"
     }
@@ -115,12 +110,111 @@ proc char::check_result {result name} {
     dict for {port volts} [dict get $result supplies] {
         check_numbers "supply $port" $volts
     }
-    set slews [dict get $result slews]
-    set loads [dict get $result loads]
-    check_numbers slews $slews positive
-    check_numbers loads $loads positive
-    set rows [llength $slews]
-    set columns [llength $loads]
+    check_numbers slews [dict get $result slews] positive
+    check_numbers loads [dict get $result loads] positive
+    list [llength [dict get $result slews]] [llength [dict get $result loads]]
+}
+
+proc char::check_flop_result {result name} {
+    variable flop_keys
+    variable table_keys
+    foreach key $flop_keys {
+        if {![dict exists $result $key]} {
+            error "it has no $key"
+        }
+    }
+    lassign [check_common $result $name] rows columns
+
+    if {[llength [dict get $result arcs]] != 1} {
+        error "a flip-flop has one clock arc, and it has [llength [dict get $result arcs]]"
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    foreach key {from to type sense tables} {
+        if {![dict exists $arc $key]} {
+            error "its clock arc has no $key"
+        }
+    }
+    if {[dict get $arc type] ne "rising_edge" || [dict get $arc sense] ne "non_unate"} {
+        error "its clock arc is [dict get $arc type], [dict get $arc sense], not rising_edge, non_unate"
+    }
+    foreach key $table_keys {
+        if {![dict exists $arc tables $key]} {
+            error "its clock arc has no $key"
+        }
+        set rule [expr {[string match *power $key] ? "any" : "positive"}]
+        check_matrix "$key of the clock arc" [dict get $arc tables $key] $rows $columns $rule
+    }
+    dict for {pin figures} [dict get $result pins] {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            if {![dict exists $figures $key]} {
+                error "pin $pin has no $key"
+            }
+            check_numbers "$key of $pin" [dict get $figures $key] positive
+        }
+    }
+    foreach group [dict get $result power] {
+        foreach key {pin when rise_power fall_power} {
+            if {![dict exists $group $key]} {
+                error "an input power group has no $key"
+            }
+        }
+        foreach key {rise_power fall_power} {
+            set row [dict get $group $key]
+            if {[catch {llength $row}] || [llength $row] != $rows} {
+                error "$key of [dict get $group pin] is not $rows long"
+            }
+            check_numbers "$key of [dict get $group pin]" $row
+        }
+    }
+
+    set constraints [dict get $result constraints]
+    foreach key {related_slews constrained_slews setup hold pulse nominal} {
+        if {![dict exists $constraints $key]} {
+            error "its constraints have no $key"
+        }
+    }
+    set related [llength [dict get $constraints related_slews]]
+    set constrained [llength [dict get $constraints constrained_slews]]
+    check_numbers "related slews" [dict get $constraints related_slews] positive
+    check_numbers "constrained slews" [dict get $constraints constrained_slews] positive
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            if {![dict exists $constraints $check $edge]} {
+                error "its $check has no $edge"
+            }
+            check_matrix "$check $edge" [dict get $constraints $check $edge] $related $constrained
+        }
+    }
+    foreach level {high low} {
+        if {![dict exists $constraints pulse $level]} {
+            error "its pulse widths have no $level"
+        }
+        set row [dict get $constraints pulse $level]
+        if {[catch {llength $row}] || [llength $row] != $related} {
+            error "the $level pulse widths are not $related long"
+        }
+        check_numbers "$level pulse width" $row positive
+    }
+    foreach state [dict get $result leakage] {
+        if {![dict exists $state state] || ![dict exists $state value]} {
+            error "a leakage state has no state or no value"
+        }
+        check_numbers "leakage" [dict get $state value] positive
+    }
+}
+
+proc char::check_result {result name} {
+    variable result_keys
+    variable table_keys
+    if {[dict exists $result flop]} {
+        return [check_flop_result $result $name]
+    }
+    foreach key $result_keys {
+        if {![dict exists $result $key]} {
+            error "it has no $key"
+        }
+    }
+    lassign [check_common $result $name] rows columns
 
     foreach arc [dict get $result arcs] {
         foreach key {from to sense tables} {

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {corners logic cells deck files} {
+foreach part {corners logic cells deck flop files} {
     source [file join $char_folder $part.tcl]
 }
 
@@ -121,6 +121,12 @@ proc char::liberty::check_conditions {result corner map} {
 
 # A result must hold what the cell table now asks of the cell
 proc char::liberty::check_entry {name entry result} {
+    if {[char::is_flop $entry] != [dict exists $result flop]} {
+        error "$name is [expr {[char::is_flop $entry] ? "a flip-flop" : "combinational"}] in the cell table, and its result is not"
+    }
+    if {[char::is_flop $entry]} {
+        return [check_flop_entry $name $entry $result]
+    }
     set wanted [lmap arc [dict get $entry arcs] {lrange $arc 0 1}]
     set found [lmap arc [dict get $result arcs] {list [dict get $arc from] [dict get $arc to]}]
     if {$found ne $wanted} {
@@ -137,6 +143,27 @@ proc char::liberty::check_entry {name entry result} {
     set every [lmap state [char::logic::states $inputs] {char::logic::when $state $inputs}]
     if {[lsort $states] ne [lsort $every]} {
         error "$name has leakage in states [join $states {, }], not in every state of its inputs"
+    }
+}
+
+proc char::liberty::check_flop_entry {name entry result} {
+    if {[dict get $result flop] ne [dict get $entry flop]} {
+        error "$name has flop [dict get $result flop] in its result, and [dict get $entry flop] in the cell table"
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    set wanted [list [dict get $entry flop clock] [char::flop::output $entry]]
+    if {[list [dict get $arc from] [dict get $arc to]] ne $wanted} {
+        error "$name has its clock arc from [dict get $arc from] to [dict get $arc to], and the cell table gives $wanted"
+    }
+    set inputs [char::inputs $entry]
+    if {[lsort [dict keys [dict get $result pins]]] ne [lsort $inputs]} {
+        error "$name has capacitances of [dict keys [dict get $result pins]] in its result, and inputs $inputs in the cell table"
+    }
+    set pins [concat $inputs [char::outputs $entry]]
+    set states [lmap state [dict get $result leakage] {char::logic::when [dict get $state state] $pins}]
+    set every [lmap state [char::flop::leak_states $entry] {char::logic::when $state $pins}]
+    if {[lsort $states] ne [lsort $every]} {
+        error "$name has leakage in states [join $states {, }], not in every state of its clock, data and output"
     }
 }
 
@@ -164,7 +191,7 @@ proc char::liberty::check_written {text limits corner_name} {
 # Library
 # ------------------------------------------------------------------
 
-proc char::liberty::header {corner map} {
+proc char::liberty::header {corner map {flops 0}} {
     set name [dict get $corner name]
     set thresholds $::char::thresholds
     open_group "library (\"axlift__$name\")"
@@ -227,6 +254,20 @@ proc char::liberty::header {corner map} {
     line "index_1 (\"1, 2, 3, 4, 5, 6, 7\");"
     line "index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
     close_group
+
+    # Constraint templates of the kit's flip-flops
+    if {$flops} {
+        open_group "lu_table_template (\"vio_3_3_1\")"
+        quoted variable_1 related_pin_transition
+        quoted variable_2 constrained_pin_transition
+        line "index_1 (\"1, 2, 3\");"
+        line "index_2 (\"1, 2, 3\");"
+        close_group
+        open_group "lu_table_template (\"constraint_3_0_1\")"
+        quoted variable_1 related_pin_transition
+        line "index_1 (\"1, 2, 3\");"
+        close_group
+    }
 }
 
 # ------------------------------------------------------------------
@@ -234,6 +275,9 @@ proc char::liberty::header {corner map} {
 # ------------------------------------------------------------------
 
 proc char::liberty::cell {name entry result area ranges} {
+    if {[char::is_flop $entry]} {
+        return [flop_cell $name $entry $result $area $ranges]
+    }
     set inputs [char::inputs $entry]
     set slews [dict get $result slews]
     set loads [dict get $result loads]
@@ -267,26 +311,7 @@ proc char::liberty::cell {name entry result area ranges} {
         attribute is_isolation_cell true
     }
 
-    # pg pins
-    set bias [dict create]
-    dict for {port fields} $supplies {
-        switch -- [lindex $fields 0] {
-            nwell { dict set bias primary_power $port }
-            pwell { dict set bias primary_ground $port }
-        }
-    }
-    dict for {port fields} $supplies {
-        set type [lindex $fields 0]
-        open_group "pg_pin (\"$port\")"
-        attribute pg_type $type
-        quoted voltage_name $port
-        if {$type in {nwell pwell}} {
-            attribute physical_connection device_layer
-        } elseif {$port in {VPWR VGND} && [dict exists $bias $type]} {
-            quoted related_bias_pin [dict get $bias $type]
-        }
-        close_group
-    }
+    pg_pins $supplies
 
     foreach pin $inputs {
         input_pin $name $entry $result $pin
@@ -379,6 +404,160 @@ proc char::liberty::output_pin {name entry result pin} {
 }
 
 # ------------------------------------------------------------------
+# Flip-flop
+# ------------------------------------------------------------------
+
+proc char::liberty::pg_pins {supplies} {
+    set bias [dict create]
+    dict for {port fields} $supplies {
+        switch -- [lindex $fields 0] {
+            nwell { dict set bias primary_power $port }
+            pwell { dict set bias primary_ground $port }
+        }
+    }
+    dict for {port fields} $supplies {
+        set type [lindex $fields 0]
+        open_group "pg_pin (\"$port\")"
+        attribute pg_type $type
+        quoted voltage_name $port
+        if {$type in {nwell pwell}} {
+            attribute physical_connection device_layer
+        } elseif {$port in {VPWR VGND} && [dict exists $bias $type]} {
+            quoted related_bias_pin [dict get $bias $type]
+        }
+        close_group
+    }
+}
+
+proc char::liberty::flop_cell {name entry result area ranges} {
+    set flop [dict get $entry flop]
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set output [char::flop::output $entry]
+    set pins [list $clock $data $output]
+
+    line ""
+    open_group "cell (\"$name\")"
+    attribute area [number $area]
+
+    set total 0.0
+    foreach state [dict get $result leakage] {
+        set total [expr {$total + [dict get $state value]}]
+    }
+    attribute cell_leakage_power [number [expr {$total / [llength [dict get $result leakage]]}]]
+    foreach state [dict get $result leakage] {
+        open_group "leakage_power ()"
+        quoted when [char::logic::when [dict get $state state] $pins]
+        attribute value [number [dict get $state value]]
+        close_group
+    }
+
+    if {[dict exists $entry shifter]} {
+        attribute is_level_shifter true
+        attribute level_shifter_type [dict get $entry shifter type]
+        lassign [dict get $ranges input] low high
+        line "input_voltage_range ([number $low], [number $high]);"
+        lassign [dict get $ranges output] low high
+        line "output_voltage_range ([number $low], [number $high]);"
+    }
+
+    lassign [dict get $flop state] state complement
+    open_group "ff (\"$state\", \"$complement\")"
+    quoted clocked_on $clock
+    quoted next_state [dict get $flop next_state]
+    close_group
+
+    pg_pins [dict get $entry supplies]
+
+    set constraints [dict get $result constraints]
+    set related [dict get $constraints related_slews]
+    set constrained [dict get $constraints constrained_slews]
+    foreach pin [list $clock $data] {
+        set figures [dict get $result pins $pin]
+        set rail [char::rail $entry $pin]
+        open_group "pin (\"$pin\")"
+        attribute direction input
+        if {$pin eq $clock} {
+            attribute clock true
+        }
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            attribute $key [number [dict get $figures $key]]
+        }
+        attribute max_transition [number [lindex $::char::slews end]]
+        quoted related_power_pin $rail
+        quoted related_ground_pin VGND
+        if {$rail ne "VPWR"} {
+            quoted input_signal_level $rail
+        }
+        if {[dict exists $entry shifter] && [dict get $entry shifter data] eq $pin} {
+            attribute level_shifter_data_pin true
+        }
+        foreach group [dict get $result power] {
+            if {[dict get $group pin] ne $pin} {
+                continue
+            }
+            open_group "internal_power ()"
+            if {[dict get $group when] ne ""} {
+                quoted when [dict get $group when]
+            }
+            foreach edge {rise fall} {
+                table ${edge}_power power_inputs_1 [dict get $result slews] "" [dict get $group ${edge}_power]
+            }
+            close_group
+        }
+        if {$pin eq $clock} {
+            open_group "timing ()"
+            quoted related_pin $clock
+            attribute timing_type min_pulse_width
+            foreach edge {rise fall} level {high low} {
+                table ${edge}_constraint constraint_3_0_1 $related "" [dict get $constraints pulse $level]
+            }
+            close_group
+        } else {
+            foreach check {setup hold} {
+                open_group "timing ()"
+                quoted related_pin $clock
+                attribute timing_type ${check}_rising
+                foreach edge {rise fall} {
+                    table ${edge}_constraint vio_3_3_1 $related $constrained [dict get $constraints $check $edge]
+                }
+                close_group
+            }
+        }
+        close_group
+    }
+
+    lassign [dict get $entry pins $output] -> rail function power_down
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set arc [lindex [dict get $result arcs] 0]
+    set tables [dict get $arc tables]
+    open_group "pin (\"$output\")"
+    attribute direction output
+    quoted function $function
+    attribute max_capacitance [number [lindex $loads end]]
+    quoted power_down_function $power_down
+    quoted related_power_pin $rail
+    quoted related_ground_pin VGND
+    open_group "timing ()"
+    quoted related_pin $clock
+    attribute timing_sense [dict get $arc sense]
+    attribute timing_type [dict get $arc type]
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        table $kind del_1_7_7 $slews $loads [dict get $tables $kind]
+    }
+    close_group
+    open_group "internal_power ()"
+    quoted related_pin $clock
+    foreach edge {rise fall} {
+        table ${edge}_power power_outputs_1 $slews $loads [dict get $tables ${edge}_power]
+    }
+    close_group
+    close_group
+    close_group
+}
+
+# ------------------------------------------------------------------
 # Whole file
 # ------------------------------------------------------------------
 
@@ -422,8 +601,14 @@ proc char::liberty::build {corner_name limits cells results lefs} {
         lappend found [list $name $entry $result [area [file join $lefs $name.lef] $name]]
     }
 
+    set flops 0
+    foreach item $found {
+        if {[char::is_flop [lindex $item 1]]} {
+            set flops 1
+        }
+    }
     line "/* generated by char/liberty.tcl from the ngspice runs of char/char.tcl, corner $corner_name */"
-    header $corner $map
+    header $corner $map $flops
     foreach item $found {
         cell {*}$item $ranges
     }

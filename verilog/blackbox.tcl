@@ -200,9 +200,18 @@ proc blackbox::declare {statement path cell directionsName} {
     if {$kind ni {input output inout supply0 supply1}} {
         return
     }
+    # A net type may follow the direction, as in output reg Q of a
+    # sequential model; the blackbox declares the port alone
     set names {}
     set expectName 1
-    foreach entry [lrange $statement 1 end] {
+    set rest [lrange $statement 1 end]
+    if {$kind in {input output inout} && [lindex $rest 0 0] in {wire reg logic}} {
+        if {[lindex $rest 0 0] ne "wire" && $kind ne "output"} {
+            error "$path:$line: $kind [lindex $rest 0 0] of $cell is not read; only an output is a reg"
+        }
+        set rest [lrange $rest 1 end]
+    }
+    foreach entry $rest {
         lassign $entry token tokenRegion tokenLine
         if {$tokenRegion ne $region} {
             error "$path:$tokenLine: a declaration of $cell spans a branch of `ifdef $guard"
