@@ -147,7 +147,7 @@ proc char::liberty::check_entry {name entry result} {
 }
 
 proc char::liberty::check_flop_entry {name entry result} {
-    if {[dict get $result flop] ne [dict get $entry flop]} {
+    if {[dict merge {} [dict get $result flop]] ne [dict merge {} [dict get $entry flop]]} {
         error "$name has flop [dict get $result flop] in its result, and [dict get $entry flop] in the cell table"
     }
     set arc [lindex [dict get $result arcs] 0]
