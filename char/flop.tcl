@@ -19,10 +19,10 @@ namespace eval char::flop {
 
     # Bisection steps of each kind, at most 12. A pulse width is long
     # enough that a coarser end serves.
-    variable steps {constraint 10 pulse 8}
+    variable steps {constraint 9 pulse 7}
 
     # Range searched, ns: span beyond the ramps of the grid point
-    variable spans {setup 1.0 hold 1.0 pulse 1.5}
+    variable spans {setup 0.7 hold 0.7 pulse 1.5}
 
     # A step passes where Q lies within band of its new rail, as a share
     # of the swing, both at its nominal delay to that level stretched by

@@ -510,6 +510,53 @@ gives no 1. iso0_1 ignores VPB and VNB, which are its wells. tests/models.test
 holds the runs and compares every supply and input level of each model with
 them in Icarus Verilog, with and without USE_POWER_PINS.
 
+The model of axlift_lsdff_1 takes D at each CLK rise. With USE_POWER_PINS, a
+CLK rise while VDDL is off writes x, because the island no longer drives the
+master, and Q otherwise keeps its value through sleep, because the slave is
+supplied from VPWR. Q is x while VPWR is off, and stays x once VPWR returns
+until a CLK rise writes it. Its specify block is generated once the cell joins
+the tt Liberty.
+
+6.4 Flip-flop constraints
+-------------------------
+
+The characteriser bisects the setup, hold and minimum pulse widths of a
+flip-flop on the kit's constraint grid, the clock slews 0.01 ns, 0.5 ns and
+1.5 ns by the data slews of the same values (template vio_3_3_1 of
+sky130_fd_sc_hd__dfxtp_1). The nine points of a constraint are nine copies of
+the cell in one transient, so each bisection step is one transient. Times are
+taken between the 50 % crossings of the pins, and Q carries 0.5 fF.
+
+The nominal delay is the time from the clock rise to Q within 10 % of its new
+rail, with D settled 5 ns before, for each clock slew and edge of Q. A step
+passes where Q lies within 10 % of the rail that it must reach both at 1.2
+times the nominal delay after the judged clock rise and 6 ns later, at the end
+of the run. Each figure is the least value that passed, so the flop works at
+it with its delay pushed out by at most 20 %. The constraints are defined as
+listed below.
+
+=================  ===================================================  ==============
+Figure             Step                                                 Q must reach
+=================  ===================================================  ==============
+setup, rise/fall   D takes its new level the tried time before the      the new level
+                   clock rise
+hold, rise/fall    D, settled at its old level, leaves it the tried     the old level
+                   time after the clock rise
+pulse width high   a high clock pulse of the tried width, with D        each new level
+                   changed in the low phase before it; two pulses
+                   write a 1 and then a 0
+pulse width low    a low clock pulse of the tried width, with D         each new level
+                   changed in the high phase before it; two pulses
+                   write a 1 and then a 0
+=================  ===================================================  ==============
+
+Rise and fall of a setup or hold name the edge of D. Setup and hold are
+bisected in 9 steps over 0.7 ns plus half of the two ramps either side of 0,
+the pulse widths in 7 steps from 0 to 1.5 ns plus half the clock ramp. A point
+that never passed, or never failed, stops the characterisation. The clock ramps
+keep their slew in a pulse, so a pulse narrower than its ramp is a triangle
+whose edges cross half the swing the tried width apart.
+
 7. Typical timing
 =================
 

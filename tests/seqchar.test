@@ -196,7 +196,7 @@ test seq-deck-2 {a constraint is one loop of one transient that alters the data 
             [lindex $loop end-1]]
     }
     set found
-} -result [lrepeat 4 {{repeat 10} 1 1 9 {destroy all}}]
+} -result [lrepeat 4 [list "repeat [dict get $char::flop::steps constraint]" 1 1 9 {destroy all}]]
 
 test seq-deck-3 {every transient ends in destroy all before the next} -body {
     lassign [kitDeck] plan deck
