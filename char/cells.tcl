@@ -5,9 +5,8 @@
 namespace eval char {
     variable cells [dict create]
 
-    # Cells that the Liberty holds, in its order. axlift_lsdff_1 has its
-    # entry below and joins the list once its layout is extracted.
-    variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1}
+    # Cells that the Liberty holds, in its order
+    variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1}
 }
 
 proc char::cell {name body} {
@@ -129,7 +128,10 @@ char::cell axlift_lsdff_1 {
         next_state D
     }
     shifter  {type LH data D}
-    window   10
+
+    # Q rises into 161 fF through the slave's NAND2 alone, which took
+    # more than 10 ns at ss_n40C_1v60
+    window   16
 }
 
 # The kit's flip-flop, on which the tests run the characteriser

@@ -55,21 +55,26 @@ proc char::ngspice::run {folder name deck} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
+    # stderr goes to a file of its own: its notes (gmin stepping, say)
+    # would otherwise land inside the echoed lines of stdout.
+    set errors [file join $folder $name.err]
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message options]
+        set status [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message options]
     } finally {
         cd $here
     }
 
     set text [read_text $log]
-    set count 0
-    foreach line [split $text \n] {
-        incr count
-        foreach pattern $faults {
-            if {[regexp -- $pattern $line]} {
-                error "ngspice: [string trim $line] ($log:$count)"
+    foreach path [list $log $errors] {
+        set count 0
+        foreach line [split [read_text $path] \n] {
+            incr count
+            foreach pattern $faults {
+                if {[regexp -- $pattern $line]} {
+                    error "ngspice: [string trim $line] ($path:$count)"
+                }
             }
         }
     }

@@ -439,6 +439,19 @@ test session-14 {only the bare error-word pattern catches those lines} -body {
     }
 } -result {0 0 0}
 
+test session-15 {an error line on stderr fails, named with its file} -body {
+    withPath [fakePath ngspice_stderr_error.sh] {
+        char::ngspice::run [scratchFolder] char "* deck\n"
+    }
+} -returnCodes error -match glob -result {ngspice: Error: singular matrix (*char.err:1)}
+
+test session-16 {a note on stderr leaves the values on stdout whole} -body {
+    set text [withPath [fakePath ngspice_stderr_note.sh] {
+        char::ngspice::run [scratchFolder] char "* deck\n"
+    }]
+    char::ngspice::values $text {r1 delay1}
+} -result {r1 {delay1 1.5e-10}}
+
 test session-6 {no ngspice on PATH fails} -body {
     set entry [char::entry axlift_test_andor]
     withPath [scratchFolder] {
