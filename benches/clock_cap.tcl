@@ -43,8 +43,12 @@ set step_v 0.02
 # cold corner the clock inverter's output pole of dfxtp_1 lies near
 # 1 MHz, where the Miller peak reads 9.0 fF against 11.8 fF at 10 kHz,
 # so a sweep whose two means differ by more than the agreement share
-# was taken above the pin's low-frequency limit.
-set hertz     1e4
+# was taken above the pin's low-frequency limit. lsdff_1 has a slower
+# node: at ss_n40C_1v60 its mean read 4.4394 fF from 1 Hz to 100 Hz,
+# 4.4379 fF at 1 kHz, 4.415 fF at 10 kHz and 4.329 fF at 100 kHz (an AC
+# run over those decades on the extracted netlist), so the sweep is
+# read at 1 kHz and checked at 100 Hz.
+set hertz     1e3
 set agreement 0.005
 
 # Liberty capacitances given both ways must agree within this share
@@ -412,12 +416,24 @@ proc error_pct {measured stated} {
 # Main
 # ------------------------------------------------------------------
 
-proc main {} {
+# The cells to sweep are named on the command line, each one of the
+# table above.
+proc main {names} {
     global cells
+    if {$names eq {}} {
+        error "no cell named; the table holds [join [dict keys $cells] {, }]"
+    }
+    foreach cell $names {
+        if {![dict exists $cells $cell]} {
+            error "$cell is not in the bench's table, which holds [join [dict keys $cells] {, }]"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "a cell is named twice: $names"
+    }
     set header  [spice::input header]
     set netlist [spice::input netlist]
     set corner  [spice::setting corner]
-    set names   [dict keys $cells]
     set levels  [dict create vpwr [spice::volts vdd]]
     if {[uses_level $names $cells [cell_ports $netlist $names] vddl]} {
         dict set levels vddl [spice::volts vddl]
@@ -426,8 +442,8 @@ proc main {} {
     # The Liberty is read first, so that a missing pin fails at once
     set liberty [file join lib axlift__$corner.lib]
     set stated [dict create]
-    foreach {cell entry} $cells {
-        dict set stated $cell [liberty_capacitance $liberty $cell [dict get $entry clock]]
+    foreach cell $names {
+        dict set stated $cell [liberty_capacitance $liberty $cell [dict get $cells $cell clock]]
     }
 
     set figures [measure clock_cap $header $netlist $names $cells $levels]
@@ -448,7 +464,7 @@ proc main {} {
 
 # Sourced by the tests, run by signoff
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch main message]} {
+    if {[catch {main $::argv} message]} {
         puts stderr "clock_cap: $message"
         exit 1
     }

@@ -60,13 +60,16 @@ proc clockLiberty {lines} {
 
 # Runs the bench as signoff would, from a project folder whose lib/
 # holds the given Liberty at tt_025C_1v80 (none where it is empty).
-# A setting with an empty value is left out. Returns {status stdout
-# stderr}.
+# A setting with an empty value is left out; CELLS, the cells named on
+# the command line, is no setting. Returns {status stdout stderr}.
 proc runBench {netlist liberty args} {
     set settings [dict create \
         CORNER tt_025C_1v80 PROCESS tt VDD 1.8 TEMP 25 VDDL 1.0 SEED 1 \
-        HEADER [case header.spice] NETLIST $netlist DIR [runFolder]]
+        HEADER [case header.spice] NETLIST $netlist DIR [runFolder] \
+        CELLS {axlift_lsdff_1 axlift_icgiso_1}]
     set settings [dict merge $settings $args]
+    set cells [dict get $settings CELLS]
+    dict unset settings CELLS
     set project [runFolder]
     file mkdir [file join $project lib]
     if {$liberty ne ""} {
@@ -87,7 +90,7 @@ proc runBench {netlist liberty args} {
     cd $project
     try {
         set status [catch {
-            exec env {*}[concat {*}$unset] {*}$assigned [info nameofexecutable] $::bench \
+            exec env {*}[concat {*}$unset] {*}$assigned [info nameofexecutable] $::bench {*}$cells \
                 > $out.stdout 2> $out.stderr
         }]
     } finally {
@@ -197,7 +200,7 @@ test clock-cap-miller-2 {the mean over the sweep is trapezoidal} -setup {
 test clock-cap-miller-3 {a pin that cannot follow the sweep frequency fails} -body {
     lassign [runBench [case slow.spice] [case axlift.lib]] status output message
     list $status $output $message
-} -match glob -result {1 {} {clock_cap: axlift_lsdff_1 reads 0.99* fF at 10000 Hz and 1.98* fF at a tenth of it, so the sweep frequency is not low enough}}
+} -match glob -result {1 {} {clock_cap: axlift_lsdff_1 reads 0.99* fF at 1000 Hz and 1.98* fF at a tenth of it, so the sweep frequency is not low enough}}
 
 test clock-cap-miller-4 {a capacitance that turns negative fails} -body {
     lassign [runBench [case negative.spice] [case axlift.lib]] status output message
@@ -327,6 +330,26 @@ test clock-cap-input-12 {a netlist without one of the cells fails} -body {
     lassign [runBench [case no_icgiso.spice] [case axlift.lib]] status output message
     list $status $output $message
 } -match glob -result {1 {} {clock_cap: */no_icgiso.spice defines no subcircuit axlift_icgiso_1}}
+
+test clock-cap-input-15 {a run with no cell named fails} -body {
+    lassign [runBench [case linear.spice] [case axlift.lib] CELLS {}] status output message
+    list $status $output $message
+} -result {1 {} {clock_cap: no cell named; the table holds axlift_lsdff_1, axlift_icgiso_1}}
+
+test clock-cap-input-16 {a cell that the table does not hold fails} -body {
+    lassign [runBench [case linear.spice] [case axlift.lib] CELLS {axlift_lsdff_1 nokit_dfxtp_1}] status output message
+    list $status $output $message
+} -result {1 {} {clock_cap: nokit_dfxtp_1 is not in the bench's table, which holds axlift_lsdff_1, axlift_icgiso_1}}
+
+test clock-cap-input-17 {a cell named twice fails} -body {
+    lassign [runBench [case linear.spice] [case axlift.lib] CELLS {axlift_lsdff_1 axlift_lsdff_1}] status output message
+    list $status $output $message
+} -result {1 {} {clock_cap: a cell is named twice: axlift_lsdff_1 axlift_lsdff_1}}
+
+test clock-cap-linear-5 {one cell named is swept alone, from a netlist without the other} -body {
+    set run [runBench [case no_icgiso.spice] [case axlift.lib] CELLS axlift_lsdff_1]
+    list [lindex $run 0] [lrange [printed $run] 0 5] [regexp -all {error_pct} [lindex $run 1]]
+} -result {0 {clock_cap_ff 2.0000 liberty_ff 2.0000 error_pct 0.000} 1}
 
 test clock-cap-input-13 {a pin that the table does not know fails} -body {
     lassign [runBench [case extra_pin.spice] [case axlift.lib]] status output message

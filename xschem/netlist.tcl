@@ -47,8 +47,12 @@ if {![info exists env(HOME)]} {
     fail "HOME is not set, and xschem keeps its settings there"
 }
 
-# xschem stops early without its settings folder
+# xschem stops early without its settings folder. Fontconfig makes its
+# cache folder on first use; two netlists started together in an empty
+# HOME raced for it, and the loser printed "No writable cache
+# directories", so the folder is made here first.
 file mkdir [file join $env(HOME) .xschem]
+file mkdir [file join $env(HOME) .cache fontconfig]
 file mkdir $outdir
 
 # ------------------------------------------------------------------

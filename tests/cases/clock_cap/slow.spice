@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------
-* slow.spice: clock pin behind a resistor, pole at 10 kHz
+* slow.spice: clock pin behind a resistor, pole at 1 kHz
 * ------------------------------------------------------------------
 
-* 2 fF behind 8 Gohm reads 1.0 fF at 10 kHz and 1.98 fF at 1 kHz
+* 2 fF behind 80 Gohm reads 1.0 fF at 1 kHz and 1.98 fF at 100 Hz
 .subckt axlift_lsdff_1 CLK D VDDL VGND VPWR Q
-Rclock  CLK    inner  8e9
+Rclock  CLK    inner  8e10
 Cclock  inner  VGND   2f
 Rq      Q      VGND   1meg
 .ends
