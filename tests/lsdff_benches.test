@@ -170,6 +170,18 @@ test hold-deck-2 {one point of D moving 0.5 ns before CLK is one miss, in either
          [holdRun {{rise 0.01 0.01 0.5} {fall 1.5 1.5 -0.5}}]
 } -result {1 1}
 
+test hold-deck-3 {Q starts by .ic at the level to overwrite, and the run stops off the step grid} -setup {
+    set child [holdInterp]
+} -body {
+    set deck [$child eval [list hold::deck header.spice cells.spice 1.8 1.0 \
+        {{rise 0.01 0.01 0.5} {fall 1.5 1.5 0.5}}]]
+    list [regexp -all -line {^\.ic v\(out0\)=1\.8 v\(out1\)=0$} $deck] \
+        [regexp -all -line {^tran 2p 26\.0011n 0 2p$} $deck] \
+        [regexp -all -line {^Vclock0  clock0  0  pwl\(0 0 } $deck]
+} -cleanup {
+    interp delete $child
+} -result {1 1 1}
+
 # ------------------------------------------------------------------
 # VPWR current with CLK low
 # ------------------------------------------------------------------
