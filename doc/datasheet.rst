@@ -431,6 +431,103 @@ after a long sleep N1 has leaked to about 0.67 V at ss_100C_1v60, and X dips
 to -0.21 V. After a sleep of 1 us the dip is 5.1 % at most. With 161 fF on X
 every case stays within 0.3 %.
 
+5.4 axlift_lsdff_1
+------------------
+
+The cell is 18 double-height sites wide, 45.04 um2 against a goal of
+45.1 um2. Its circuit and devices are described in the design review,
+section "Device sizes of axlift_lsdff_1". Its ports are listed below.
+
+=====  =========  ======  ===========================================
+Port   Direction  Domain  Meaning
+=====  =========  ======  ===========================================
+CLK    input      VPWR    clock; Q takes D at its rise
+D      input      VDDL    data, driven between VGND and VDDL
+VDDL   inout      VDDL    island supply of the inverter that makes DB
+VGND   inout              ground, both lower and upper rails
+VPWR   inout              always-on supply, middle rail
+Q      output     VPWR    the captured level of D
+=====  =========  ======  ===========================================
+
+The rows of the specification are given below for each corner, from
+``signoff sim signoff/axlift.toml BENCH`` at commit 97f5734 on the extracted
+netlist. The lowest capturing VDDL is the lowest VDDL, in 10 mV steps with a
+time step of at most 50 ps, at which Q captures both levels of D at a CLK rise
+5 ns after D settles. It is searched at the three corners with VDDL at its
+floor. The current is the largest VPWR current with CLK held low and D
+toggling, with VDDL at 0.80 V, at 0 V and floating. The hold misses count the
+points of the 3 x 3 grid and both edges of D at which D, moved at the Liberty
+hold time, was captured.
+
+=====================  ==========  ===========  ==========  ===========
+Corner                 Lowest      VPWR         Hold        CLK
+                       capturing   current,     misses of   capacitance
+                       VDDL, V     CLK low, nA  18          error, %
+=====================  ==========  ===========  ==========  ===========
+tt_025C_1v80           0.58        0.035        7           7.3
+ss_100C_1v60           0.56        0.48         8           4.5
+ss_n40C_1v60           0.76        0.95         9           3.0
+tt_025C_1v80_vddl1v80              0.84         8           3.7
+ss_100C_1v60_vddl1v80              1.35         12          6.9
+ss_n40C_1v60_vddl1v80              0.94         9           3.2
+=====================  ==========  ===========  ==========  ===========
+
+The specification bounds the lowest capturing VDDL at 0.90 V, the current at
+100 nA, the hold misses at 0 and the capacitance error at 10 %. All but the
+hold row are met. The master's offset is checked by the row
+lsdff_1_capture_mismatch, 30 mismatch samples at tt_025C_1v80 with VDDL at
+0.90 V, each of which must capture both levels of D.
+
+**Hold after a long low phase.** The hold row is not met, and stands in the
+open list. While CLK is low the tail MT is off, and the common source T of the
+input pair and the pair's drains X and Y charge up through the input device
+whose gate is high. On the CLK rise MT must first discharge them, so the
+master decides later, and a D that moves soon after the rise still steers
+it. The characteriser bisects hold after a low phase of 4 ns, and the bench
+starts from the operating point with CLK low, the state that an unbounded low
+phase leaves, such as the first edge after a clock gate wakes. Moving D
+later than the Liberty hold time by 50 ps left 5 to 6 misses, by 100 ps one,
+and by 200 ps none, at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60_vddl1v80
+(the decks of the sim run above with every D edge moved, run in ngspice). Until the master's inner nodes are set
+on each CLK fall, a design that stops CLK for longer than 4 ns must allow
+200 ps more hold on D than the Liberty states.
+
+The hold for a falling D is long at every history: 659 ps at tt and 892 ps at
+ss_n40C_1v60 at the middle of the grid. A falling D turns MI1 off before its
+complement DB, made at VDDL by the island inverter, turns MI2 on, so the master
+must have decided before D falls.
+
+**Against the kit.** The table below sets lsdff_1 beside the kit's
+sky130_fd_sc_hd__dfxtp_1, extracted from its GDS by ``signoff extract``, on
+the same benches: the characteriser (``tclsh char/char.tcl CELL CORNER``) for
+timing and capacitance, and compare/flop_energy.tcl for the energy of one
+10 ns clock cycle with D still and with D toggling each cycle. CLK to Q is
+read at a CLK slew of 0.122 ns and 8.98 fF on Q, setup and hold at CLK and D
+slews of 0.5 ns, rising and falling D. dfxtp_1 takes D at VPWR and shifts no
+level, and lsdff_1's energy adds the island's draw from VDDL.
+
+======================  ==============  ==============  ==============  ==============
+Figure                  lsdff_1, tt     dfxtp_1, tt     lsdff_1,        dfxtp_1,
+                                                        ss_n40C_1v60    ss_n40C_1v60
+======================  ==============  ==============  ==============  ==============
+Area, um2               45.04           20.02           45.04           20.02
+CLK capacitance, fF     4.51            2.04            4.32            1.91
+D capacitance, fF       6.34            1.83            5.81            1.73
+CLK to Q, ps, Q r / f   498 / 525       380 / 367       835 / 862       669 / 658
+Setup, ps, D r / f      162 / 210       78 / 216        132 / 581       168 / 335
+Hold, ps, D r / f       -132 / 659      -60 / -156      -114 / 892      -114 / -180
+Min CLK high, ps        404             299             719             539
+Min CLK low, ps         854             509             1273            868
+Energy, D still, fJ     37.4            42.1            28.1            33.0
+Energy, D toggling, fJ  63.5 + 2.6      88.0            48.4 + 2.5      68.7
+======================  ==============  ==============  ==============  ==============
+
+lsdff_1 loses to dfxtp_1 in area (2.2 times), CLK capacitance (2.2 times), D
+capacitance, CLK to Q (by 120 ps to 190 ps), hold for a falling D and the
+minimum pulse widths. It wins on energy, by 11 % to 15 % with D still and by
+25 % to 26 % with D toggling, and it takes D from the island at VDDL without a
+shifter in front, which dfxtp_1 would need.
+
 6. Liberty and Verilog
 ======================
 
@@ -521,8 +618,9 @@ The model of axlift_lsdff_1 takes D at each CLK rise. With USE_POWER_PINS, a
 CLK rise while VDDL is off writes x, because the island no longer drives the
 master, and Q otherwise keeps its value through sleep, because the slave is
 supplied from VPWR. Q is x while VPWR is off, and stays x once VPWR returns
-until a CLK rise writes it. Its specify block is generated once the cell joins
-the tt Liberty.
+until a CLK rise writes it. Its specify block holds the CLK to Q delay, a
+$setuphold for each edge of D and the minimum CLK pulse widths, from the
+middle entries of the tt Liberty.
 
 6.4 Flip-flop constraints
 -------------------------
@@ -567,16 +665,38 @@ whose edges cross half the swing the tried width apart.
 6.5 Clock-pin capacitance
 -------------------------
 
-The CLK capacitance of lsdff_1 and icgiso_1 in the Liberty is checked by a
-second measurement, the small-signal bench benches/clock_cap.tcl. It holds D
-of lsdff_1 at 0 and GATE and SLEEP of icgiso_1 at VPWR and 0, steps the DC
-bias of CLK from 0 V to VPWR in 20 mV steps, and at each step reads
-imag(I) / (2 pi f V) at 10 kHz. The figure is the mean over the bias range,
-taken by the trapezoidal rule. The Liberty value is the mean of
-rise_capacitance and fall_capacitance, or capacitance where the pin states
+The CLK capacitance of lsdff_1 in the Liberty is checked by a second
+measurement, the small-signal bench benches/clock_cap.tcl, which takes the
+cells to sweep on its command line; icgiso_1 joins it when that cell is
+built. It holds D of lsdff_1 at 0 (and would hold GATE and SLEEP of icgiso_1
+at VPWR and 0), steps the DC bias of CLK from 0 V to VPWR in 20 mV steps, and
+at each step reads imag(I) / (2 pi f V) at 1 kHz. The figure is the mean over
+the bias range, taken by the trapezoidal rule. The Liberty value is the mean
+of rise_capacitance and fall_capacitance, or capacitance where the pin states
 neither, and the spec row clock_cap_error allows 10 % between the two. The
-bench fails if the same sweep at 1 kHz differs by more than 0.5 %, because
-the pin was then swept above its low-frequency limit.
+bench fails if the same sweep at 100 Hz differs by more than 0.5 %, because
+the pin was then swept above its low-frequency limit. At 10 kHz lsdff_1 failed
+that test at ss_n40C_1v60 (4.4238 fF against 4.4466 fF at 1 kHz); its mean
+there is flat from 1 Hz to 100 Hz (4.4394 fF) and 4.4379 fF at 1 kHz.
+
+The row on the extracted lsdff_1, from ``signoff sim signoff/axlift.toml
+clock_cap`` at commit 9645611, in fF:
+
+=====================  ======  =======  =====
+Corner                 Swept   Liberty  Error
+=====================  ======  =======  =====
+tt_025C_1v80           4.181   4.511    7.3 %
+ss_100C_1v60           4.663   4.463    4.5 %
+ss_n40C_1v60           4.447   4.316    3.0 %
+tt_025C_1v80_vddl1v80  4.522   4.698    3.7 %
+ss_100C_1v60_vddl1v80  4.305   4.626    6.9 %
+ss_n40C_1v60_vddl1v80  4.632   4.487    3.2 %
+=====================  ======  =======  =====
+
+The row is met at every corner. The Liberty of lsdff_1 is the charge over the
+whole window of each characterised edge, and the bench matches that window
+(see below), so the remaining 3 % to 7 % is the charge of the master's
+regeneration and of the slave's feedback, which a slow sweep cannot see.
 
 One bias point is not enough, because the first clock inverter has a Miller
 peak at its trip point. The table below gives the bench on the kit's

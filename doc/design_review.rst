@@ -166,7 +166,11 @@ was run at its shortest bench, and its outcome is entered here.
        The cell has no SLEEP pin, so its input must stay still while VDDL
        sags; this is stated in the datasheet. The crossing's sleep row, over the whole
        crossing with VDDL swept and the island inputs toggling, stands in
-       the open list until the crossing is built.
+       the open list until the crossing is built. Met for lsdff_1: with CLK
+       held low and D toggling, its VPWR current was at most 1.35 nA at any
+       corner with VDDL at 0.80 V, at 0 V and floating (row
+       lsdff_1_sleep_iq, ``signoff sim`` at commit 97f5734), because the
+       precharged master has no path from VPWR to VGND while CLK is low.
    * - S2
      - VPWR n-well pieces between two islands reach no tap.
      - Three lsdff_1 (8.28 um each) fit between two tap cells. Each island
@@ -187,9 +191,13 @@ was run at its shortest bench, and its outcome is entered here.
        devices.
      - Corners added. ss_100C_1v60_vddl1v80 and ss_n40C_1v60_vddl1v80
        hold VDDL at 1.80 V against VPWR at 1.60 V, and the built cells pass
-       logic, liberty and arcs there. The hold row of lsdff_1, which must
-       hold at all six corners, stands in the open list until lsdff_1 is
-       built.
+       logic, liberty and arcs there, lsdff_1 among them. The hold row of
+       lsdff_1 runs at all six corners and is not met: after a long CLK low
+       phase 8, 12 and 9 of 18 points miss at the three vddl1v80 corners,
+       and 7 to 9 at the others (``signoff sim`` at commit 97f5734). The
+       Liberty hold is bisected after a 4 ns low phase, and the master
+       decides later after a longer one (datasheet, section 5.4). The row
+       stands in the open list with these figures.
    * - S4
      - The crossing has no port timing.
      - VALID passes lsiso_1 before GATE of icgiso_1, so a VALID that meets
