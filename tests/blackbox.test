@@ -234,6 +234,16 @@ test blackbox-bad-12 {a port list that never closes fails} -body {
 }}] {*}$cells
 } -match glob -result {1 {blackbox.tcl: */axlift_lslh_1.v:*: unexpected 'output' in the port list of axlift_lslh_1} 0}
 
+test blackbox-bad-15 {an ifndef YOSYS left open fails at the next directive} -body {
+    refused -source [edited axlift_lsdff_1 {{`endif
+    endspecify} {    endspecify}}] {*}$cells
+} -match glob -result {1 {blackbox.tcl: */axlift_lsdff_1.v:*: `endcelldefine inside `ifndef YOSYS is not read} 0}
+
+test blackbox-bad-16 {a directive inside ifndef YOSYS fails} -body {
+    refused -source [edited axlift_lsdff_1 {{`ifndef YOSYS} {`ifndef YOSYS
+`define WIDTHS}}] {*}$cells
+} -match glob -result {1 {blackbox.tcl: */axlift_lsdff_1.v:*: `define inside `ifndef YOSYS is not read} 0}
+
 test blackbox-bad-13 {without yosys on PATH the generator fails and leaves no file} -body {
     set saved $::env(PATH)
     set ::env(PATH) [folder]

@@ -61,8 +61,10 @@ module axlift_lsdff_1 (
         (posedge CLK => (Q : CLK)) = (0.498, 0.525);
         $setuphold(posedge CLK, negedge D, 0.210, 0.659);
         $setuphold(posedge CLK, posedge D, 0.162, -0.132);
+`ifndef YOSYS
         $width(negedge CLK, 0.854);
         $width(posedge CLK, 0.404);
+`endif
     endspecify
 
 endmodule

@@ -20,11 +20,14 @@ namespace eval blackbox {
 # ------------------------------------------------------------------
 
 # Tokens as {text region line}. The region is top outside the guard,
-# power in its ifdef branch and plain in its else branch.
+# power in its ifdef branch and plain in its else branch. Lines under
+# `ifndef YOSYS, the pulse widths of a specify block that Yosys cannot
+# read, are dropped as Yosys drops them.
 proc blackbox::tokens {text path} {
     variable guard
     set tokens {}
     set region top
+    set hidden 0
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -34,6 +37,17 @@ proc blackbox::tokens {text path} {
         regsub {//.*$} $line {} line
         set line [string trim $line]
         if {[regexp {^`(\w+)\s*(.*)$} $line -> directive rest]} {
+            if {$hidden} {
+                if {$directive ne "endif"} {
+                    error "$path:$number: `$directive inside `ifndef YOSYS is not read"
+                }
+                set hidden 0
+                continue
+            }
+            if {$directive eq "ifndef" && $rest eq "YOSYS"} {
+                set hidden 1
+                continue
+            }
             switch -- $directive {
                 ifdef {
                     if {$rest ne $guard || $region ne "top"} {
@@ -60,9 +74,15 @@ proc blackbox::tokens {text path} {
             }
             continue
         }
+        if {$hidden} {
+            continue
+        }
         foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_$]*|[0-9][^\s;,()]*|\(\*|\*\)|\S} $line] {
             lappend tokens [list $token $region $number]
         }
+    }
+    if {$hidden} {
+        error "$path: `ifndef YOSYS is never closed"
     }
     if {$region ne "top"} {
         error "$path: `ifdef $guard is never closed"
