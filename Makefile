@@ -2,7 +2,7 @@
 # Makefile: builds every view of the axlift library
 # ------------------------------------------------------------------
 
-CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1
+CELLS    := axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1 axlift_icgiso_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRC_DIR  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc
@@ -151,8 +151,10 @@ $(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
 # ------------------------------------------------------------------
 
 # The netlist is committed beside its lane table; the flow reads the
-# fresh one, and the rebuilt check compares the two.
+# fresh one, and the rebuilt check compares the two.  icgiso_1 joins
+# the lanes once it has Liberty, which the flow times it with.
 BLOCK       := build/block/axlift_routed
+BLOCK_CELLS := $(filter-out axlift_icgiso_1,$(CELLS))
 ROUTE       := flow/route
 ROUTE_CODE  := $(ROUTE)/route.tcl $(ROUTE)/vddl.tcl $(ROUTE)/stack.tcl $(ROUTE)/stages.tcl $(ROUTE)/block.sdc
 KIT_GDS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
@@ -161,8 +163,8 @@ OPENROAD    := BLOCK_DIR=build/block openroad -exit
 
 block: $(BLOCK).gds build/block/timing.rpt
 
-$(BLOCK).v: $(ROUTE)/lanes.txt $(ROUTE)/netlist.tcl $(CELLS:%=lef/%.lef)
-	tclsh $(ROUTE)/netlist.tcl -out $@ $(CELLS)
+$(BLOCK).v: $(ROUTE)/lanes.txt $(ROUTE)/netlist.tcl $(BLOCK_CELLS:%=lef/%.lef)
+	tclsh $(ROUTE)/netlist.tcl -out $@ $(BLOCK_CELLS)
 
 $(BLOCK).odb: $(BLOCK).v $(ROUTE_CODE) $(CELLS:%=lef/%.lef) lib/axlift__tt_025C_1v80.lib
 	@rm -f $(BLOCK).def $@
