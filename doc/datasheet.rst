@@ -111,7 +111,7 @@ n+ tap (LU.3). Each island therefore carries its own tap.
 4. Cells
 ========
 
-The library holds the nine cells below. Port names follow the kit. Four
+The library holds the nine cells below. Port names follow the kit. Five
 cells are built so far, and the others are planned.
 
 ===============  ======  ===============================  ======  =================  =======
@@ -125,7 +125,7 @@ axlift_lsiso_1   double  X = A & !SLEEP                   A       SLEEP         
 axlift_iso1_1    single  X = A | SLEEP                            A, SLEEP           planned
 axlift_lsiso1_1  double  X = A | SLEEP                    A       SLEEP              planned
 axlift_lsdff_1   double  Q takes D at the CLK rise        D       CLK                built
-axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   planned
+axlift_icgiso_1  single  GCLK = CLK & E, E latched from           CLK, GATE, SLEEP   built
                          GATE & !SLEEP while CLK is low
 axlift_tapl_1    double  dual-well tap                                               planned
 ===============  ======  ===============================  ======  =================  =======
@@ -142,6 +142,11 @@ A signal from the island whose sleep value is 1 crosses through
 axlift_lsiso1_1, which shifts and clamps to 1 in one cell. Two clamps in series
 (axlift_lsiso_1 followed by axlift_iso1_1) are both released by the same SLEEP
 edge, and the second then passes the first's clamp value for a moment.
+
+axlift_icgiso_1 latches GATE & !SLEEP into its enable E while CLK is low and
+drives GCLK from a NAND2 of CLK and E and an inverter. SLEEP enters only
+through the latch, so a SLEEP edge while CLK is high never cuts a GCLK pulse
+short, and GCLK stays low from the first low phase of CLK after SLEEP rises.
 
 4.1 Layouts
 -----------
@@ -172,6 +177,12 @@ cell's GDS with the kit's layer colours.
    :width: 85%
 
    axlift_lsdff_1, double height
+
+.. figure:: axlift_icgiso_1.png
+   :alt: layout of axlift_icgiso_1
+   :width: 75%
+
+   axlift_icgiso_1, single height
 
 4.2 Routed block
 ----------------

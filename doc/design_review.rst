@@ -492,3 +492,82 @@ lsdff_lowpulse_tt.sp and lsdff_lowpulse_ss.sp for the CLK low pulse, and
 lsdff_extracted_tt.sp, lsdff_extracted_ss.sp, lsdff_clock_charge_tt.sp and
 lsdff_sleep_ss.sp on the extracted netlist. The schematic runs use the
 circuit of lsdff_probe.cir.
+
+5.6 Device sizes of axlift_icgiso_1
+-----------------------------------
+
+axlift_icgiso_1 latches GATE & !SLEEP while CLK is low. MPB, MPG and MPT with
+MNB, MNG and MNT form a clocked NAND2 of SB and GATE into M, which conducts
+while CLK is low. MPE and MNE invert M into the enable E, and MPF, MPFC, MNF
+and MNFC feed E back into M while CLK is high. MPN1, MPN2, MNN1 and MNN2 form
+the NAND2 N of CLK and E, and MPO and MNO drive GCLK. SLEEP reaches E only
+through SB and the latch. The devices are listed below.
+
+=========  =============  ==========  ===========================================
+Device     Type           W/L um      Role
+=========  =============  ==========  ===========================================
+MPK MNK    pfet_01v8_hvt  0.42/0.15   inverter of CLK into CLKB
+           nfet_01v8      0.42/0.15
+MPS MNS    pfet_01v8_hvt  0.42/0.15   inverter of SLEEP into SB
+           nfet_01v8      0.42/0.15
+MPB MPG    pfet_01v8_hvt  0.84/0.15   pull-ups of PT, gates SB and GATE
+MPT        pfet_01v8_hvt  0.84/0.15   PT to M while CLK is low
+MNB MNG    nfet_01v8      0.42/0.15   pull-downs of M in series, gates SB and GATE
+MNT        nfet_01v8      0.42/0.15   NG to M while CLKB is high
+MPE MNE    pfet_01v8_hvt  0.42/0.15   enable inverter, M into E
+           nfet_01v8      0.42/0.15
+MPF MPFC   pfet_01v8_hvt  0.42/0.15   feedback pull-up of M, gates E and CLKB
+MNF MNFC   nfet_01v8      0.42/0.15   feedback pull-down of M, gates E and CLK
+MPN1 MPN2  pfet_01v8_hvt  0.42/0.15   NAND2 of CLK and E, output N
+MNN1 MNN2  nfet_01v8      0.42/0.15   NAND2 in series, MNN1 at VGND
+MPO        pfet_01v8_hvt  1.00/0.15   output pull-up of GCLK
+MNO        nfet_01v8      0.42/0.15   output pull-down of GCLK
+=========  =============  ==========  ===========================================
+
+The pull-ups of M and the output stage were swept on the schematic in ngspice
+with the combined models, one thread and a time step of at most 5 ps. Each
+inner node carried 1 fF and GCLK 46 fF, which stands for eight CLK pins of
+axlift_lsdff_1 at 4.5 fF and 10 fF of wiring. The edges took 50 ps and CLK had
+a period of 4 ns. GATE and SLEEP each moved 0.5 ns before a CLK rise or in the
+middle of a high phase, so that three of the eight rises must give a full pulse
+and five none, and SLEEP also rose in the middle of a pulse. The figures of the
+chosen sizes are given below. Every corner gave the three full pulses, with
+GCLK above 90 % of VPWR for the time in the table, and no other pulse rose
+above 1.7 mV. The delays are taken at 50 % of VPWR at the rise after SLEEP
+fell, and the rise time from 20 % to 80 %.
+
+=============  ========  ========  ==========  =============  ===============
+Corner         CLK to    CLK to    GCLK rise   GCLK above     pulses full /
+               GCLK      GCLK      time, ps    90 %, ns       none
+               rise, ps  fall, ps
+=============  ========  ========  ==========  =============  ===============
+tt, 25 C       421       392       489         1.33           3 / 5
+ss, 100 C      658       636       667         1.06 to 1.11   3 / 5
+ss, -40 C      801       587       885         0.78 to 0.83   3 / 5
+=============  ========  ========  ==========  =============  ===============
+
+With the three pull-ups of M at 0.42 um, a SLEEP rise 0.5 ns before a CLK
+rise still let a full pulse through at ss and 100 C and at ss and -40 C,
+because M, pulled up through two hvt pfets in series at 1.60 V, had not risen
+when the clock pair closed. At 0.64 um every corner passed, and 0.84 um was
+chosen for margin, so these are the widest devices of the cell after MPO. An
+MPS of 0.64 um would shorten the rise after a late SLEEP fall at ss and -40 C
+from 801 ps to 773 ps, but its wider strip is not in the 16 sites. MNO is
+0.42 um, the height of the nmos strip, because a taller MNO brings its
+diffusion within 0.19 um of the CLK pad of MNN1. With 0.65 um the fall would
+take 310 ps instead of 392 ps at tt, against a rise of 421 ps, so the pulse
+narrows less at each edge. The kit's sky130_fd_sc_hd__dlclkp_1 has a 1.00 um
+and 0.65 um output pair.
+
+The layout is 16 single-height sites, 20.02 um2 against the specification's
+20.1 um2. The clock pair of the latch stands on either side of M, CLK over
+CLKB at MPT and MNT and CLKB over CLK at MPFC and MNFC. CLK passes from MPT to
+MNFC in poly under the M strap, and CLKB reaches MNT and MPFC on metal 1 from
+a track over the pmos strip. CLK runs on a track over the nmos strip. Every
+other net stays on li and poly, which leaves metal 1 free over the four pins.
+``signoff extract`` puts 10.5 fF of wiring in the cell.
+
+The decks stand in tests/cases/probes: icgiso_sweep_tt.sp and
+icgiso_sweep_ss.sp run the circuit of icgiso_probe.cir over the pull-up width,
+MNO and MPS, and the figures above come from them at commit 6e707c4. The tt
+row at the chosen sizes agreed within 0.1 % with a run at a 1 ps step.

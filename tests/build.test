@@ -66,5 +66,16 @@ test build-3 {the same cell builds all three views with the kit} -body {
     list $status $views $sizes
 } -result {0 {gds/axlift_iso0_1.gds lef/axlift_iso0_1.lef mag/axlift_iso0_1.mag} {1 1 1}}
 
+# Other cells and the routed block rely on this order
+test build-4 {the clock gate builds clean, with its pins in the fixed port order} -body {
+    set folder [project axlift_icgiso_1]
+    lassign [build $folder axlift_icgiso_1] status message views
+    set channel [open [file join $folder build lef axlift_icgiso_1.lef]]
+    set pins [regexp -all -inline -line {^\s*PIN\s+\S+} [read $channel]]
+    close $channel
+    list $status [regexp {axlift_icgiso_1: 0 Magic DRC tiles} $message] \
+        [lmap pin $pins {lindex $pin 1}]
+} -result {0 1 {CLK GATE SLEEP VGND VNB VPB VPWR GCLK}}
+
 file delete -force $scratch
 cleanupTests
