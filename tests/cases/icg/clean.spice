@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------
+* clean.spice: stand-in clock gates, a clock gate that gives full pulses or none
+* ------------------------------------------------------------------
+
+.include icg_cell.spice
+
+.subckt axlift_icgiso_1 CLK GATE SLEEP VGND VNB VPB VPWR GCLK
+Xcell CLK GATE SLEEP VGND VPWR GCLK icg_cell linear=0
+.ends
+
+.subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
+Xcell CLK GATE VGND VGND VPWR GCLK icg_cell linear=0
+.ends
