@@ -12,15 +12,17 @@ source [file join [file dirname $here] verilog specify.tcl]
 
 # The swept pin of each cell and the levels of its other inputs, each
 # 0, vpwr or vddl. Outputs are left open. icgiso_1 is enabled (GATE
-# high, SLEEP low), so that GCLK follows CLK as in its clock arcs.
+# high, SLEEP low), so that GCLK follows CLK as in its clock arcs, and
+# so is the kit's dlclkp_1, the reference of the comparison.
 #
 # Each bias point finds its operating point afresh, so a latch that
 # holds may settle either way from one point to the next. On dfxtp_1
 # that moved the mean by less than 0.01 % between D at 0 and D at 1,
 # because no clock-driven device there has a stored node on its drain.
 set cells {
-    axlift_lsdff_1   {clock CLK  inputs {D 0}                outputs {Q}}
-    axlift_icgiso_1  {clock CLK  inputs {GATE vpwr SLEEP 0}  outputs {GCLK}}
+    axlift_lsdff_1             {clock CLK  inputs {D 0}                outputs {Q}}
+    axlift_icgiso_1            {clock CLK  inputs {GATE vpwr SLEEP 0}  outputs {GCLK}}
+    sky130_fd_sc_hd__dlclkp_1  {clock CLK  inputs {GATE vpwr}          outputs {GCLK}}
 }
 
 # Supply and well pins, by name, wherever a cell has them

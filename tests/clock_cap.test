@@ -334,12 +334,12 @@ test clock-cap-input-12 {a netlist without one of the cells fails} -body {
 test clock-cap-input-15 {a run with no cell named fails} -body {
     lassign [runBench [case linear.spice] [case axlift.lib] CELLS {}] status output message
     list $status $output $message
-} -result {1 {} {clock_cap: no cell named; the table holds axlift_lsdff_1, axlift_icgiso_1}}
+} -result {1 {} {clock_cap: no cell named; the table holds axlift_lsdff_1, axlift_icgiso_1, sky130_fd_sc_hd__dlclkp_1}}
 
 test clock-cap-input-16 {a cell that the table does not hold fails} -body {
     lassign [runBench [case linear.spice] [case axlift.lib] CELLS {axlift_lsdff_1 nokit_dfxtp_1}] status output message
     list $status $output $message
-} -result {1 {} {clock_cap: nokit_dfxtp_1 is not in the bench's table, which holds axlift_lsdff_1, axlift_icgiso_1}}
+} -result {1 {} {clock_cap: nokit_dfxtp_1 is not in the bench's table, which holds axlift_lsdff_1, axlift_icgiso_1, sky130_fd_sc_hd__dlclkp_1}}
 
 test clock-cap-input-17 {a cell named twice fails} -body {
     lassign [runBench [case linear.spice] [case axlift.lib] CELLS {axlift_lsdff_1 axlift_lsdff_1}] status output message
