@@ -239,6 +239,36 @@ test route-4.11 {a missing lane table fails} -body {
     netlist lanes_absent_file.txt
 } -match glob -result {1 {netlist.tcl: *lanes_absent_file.txt does not exist}}
 
+test route-4.12 {a clock gate's output clocks two lanes and their end registers} -body {
+    lassign [netlist lanes_clocked.txt -uses 1 case_gate_1] status output
+    list $status $output [string equal [read_file [file join $scratch lanes_clocked.v]] \
+        [read_file [file join $cases lanes_clocked.v]]]
+} -match glob -result {0 {netlist.tcl: wrote *lanes_clocked.v, 3 lanes, 3 row cells} 1}
+
+test route-4.13 {a lane given two clocks fails} -body {
+    netlist lanes_clock_twice.txt
+} -match glob -result {1 {netlist.tcl: *lanes_clock_twice.txt:6: lane flop is given a clock twice}}
+
+test route-4.14 {a lane that clocks itself fails} -body {
+    netlist lanes_clock_self.txt
+} -match glob -result {1 {netlist.tcl: *lanes_clock_self.txt:3: lane gate cannot clock itself}}
+
+test route-4.15 {a clock from a lane that does not exist fails} -body {
+    netlist lanes_clock_absent.txt
+} -match glob -result {1 {netlist.tcl: *lanes_clock_absent.txt:3: no lane gate}}
+
+test route-4.16 {a gated clock gated again fails} -body {
+    netlist lanes_clock_chain.txt
+} -match glob -result {1 {netlist.tcl: *lanes_clock_chain.txt:6: lane inner is itself clocked by lane gate, and a gated clock is not gated again}}
+
+test route-4.17 {a clock from a lane without an output fails} -body {
+    netlist lanes_clock_tap.txt
+} -result {1 {netlist.tcl: lane tap ends in case_tap_1, which has no output to clock lane flop}}
+
+test route-4.18 {a clock line with three lanes fails} -body {
+    netlist lanes_clock_garbled.txt
+} -match glob -result {1 {netlist.tcl: *lanes_clock_garbled.txt:4: cannot read 'clock flop  gate gate'}}
+
 # ------------------------------------------------------------------
 # Flow scripts on bad input
 # ------------------------------------------------------------------

@@ -25,7 +25,9 @@ namespace eval netlist {
 # Lane table
 # ------------------------------------------------------------------
 
-# A list of {name cells}, in the order of the file
+# A list of {name cells clock}, in the order of the file. clock is the
+# lane whose output clocks the lane's CLK pins and its end register, or
+# "" for the block's clock, from a line "clock LANE SOURCE".
 proc netlist::read_lanes {path} {
     if {![file isfile $path]} {
         error "$path does not exist"
@@ -36,11 +38,25 @@ proc netlist::read_lanes {path} {
 
     set lanes {}
     set names {}
+    set clocks [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^clock\s} $line]} {
+            if {![regexp {^clock\s+([A-Za-z][A-Za-z0-9]*)\s+([A-Za-z][A-Za-z0-9]*)$} $line -> target source]} {
+                error "$path:$number: cannot read '$line'"
+            }
+            if {[dict exists $clocks $target]} {
+                error "$path:$number: lane $target is given a clock twice"
+            }
+            if {$target eq $source} {
+                error "$path:$number: lane $target cannot clock itself"
+            }
+            dict set clocks $target [list $source $number]
             continue
         }
         if {![regexp {^lane\s+([A-Za-z][A-Za-z0-9]*)\s+(\S.*)$} $line -> name cells]} {
@@ -60,7 +76,21 @@ proc netlist::read_lanes {path} {
     if {![llength $lanes]} {
         error "$path: no lanes"
     }
-    return $lanes
+    dict for {target entry} $clocks {
+        lassign $entry source number
+        foreach lane [list $target $source] {
+            if {$lane ni $names} {
+                error "$path:$number: no lane $lane"
+            }
+        }
+        if {[dict exists $clocks $source]} {
+            error "$path:$number: lane $source is itself clocked by lane [lindex [dict get $clocks $source] 0], and a gated clock is not gated again"
+        }
+    }
+    lmap lane $lanes {
+        set name [lindex $lane 0]
+        lappend lane [expr {[dict exists $clocks $name] ? [lindex [dict get $clocks $name] 0] : ""}]
+    }
 }
 
 # ------------------------------------------------------------------
@@ -146,9 +176,36 @@ proc netlist::write_block {lanes folder header} {
         [connection D sleep] [connection Q sleep_q]]]
     lappend body [instance $buffer sleep_buf [list [connection A sleep_q] [connection X sleep_b]]]
 
+    # The clock of each lane, and the lanes whose output is a clock
+    set sources [dict create]
     foreach lane $lanes {
-        lassign $lane name cells
-        lappend body "" "  // Lane $name"
+        lassign $lane name cells source
+        if {$source ne ""} {
+            dict lappend sources $source $name
+        }
+    }
+    set clockOf [dict create]
+    foreach lane $lanes {
+        lassign $lane name cells source
+        if {$source eq ""} {
+            dict set clockOf $name clk
+            continue
+        }
+        foreach other $lanes {
+            if {[lindex $other 0] eq $source} {
+                set last [lindex $other 1 end]
+                if {[dict get [read_pins $folder $last] output] eq ""} {
+                    error "lane $source ends in $last, which has no output to clock lane $name"
+                }
+                dict set clockOf $name ${source}_n[llength [lindex $other 1]]
+            }
+        }
+    }
+
+    foreach lane $lanes {
+        lassign $lane name cells source
+        set clock [dict get $clockOf $name]
+        lappend body "" "  // Lane $name[expr {$source eq {} ? {} : ", clocked by lane $source"}]"
         set net ""
         set stage 0
         foreach cell $cells {
@@ -173,7 +230,7 @@ proc netlist::write_block {lanes folder header} {
                 lappend connections [connection SLEEP sleep_b]
             }
             if {[dict get $pins clock]} {
-                lappend connections [connection CLK clk]
+                lappend connections [connection CLK $clock]
             }
             set output [dict get $pins output]
             set net ""
@@ -184,11 +241,13 @@ proc netlist::write_block {lanes folder header} {
             }
             lappend body [instance $cell ${name}_$stage $connections]
         }
-        if {$net ne ""} {
+        if {$net ne "" && [dict exists $sources $name]} {
+            lappend body "  // its output clocks lane[expr {[llength [dict get $sources $name]] > 1 ? {s} : {}}] [join [dict get $sources $name] {, }]"
+        } elseif {$net ne ""} {
             lappend wires ${name}_q
             lappend ports q_$name
             lappend outputs q_$name
-            lappend body [instance $register ${name}_reg [list [connection CLK clk] \
+            lappend body [instance $register ${name}_reg [list [connection CLK $clock] \
                 [connection D $net] [connection Q ${name}_q]]]
             lappend body [instance $buffer ${name}_buf [list [connection A ${name}_q] \
                 [connection X q_$name]]]
