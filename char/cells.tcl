@@ -159,6 +159,65 @@ char::cell sky130_fd_sc_hd__dfxtp_1 {
 }
 
 # ------------------------------------------------------------------
+# Clock-gate entries
+# ------------------------------------------------------------------
+
+# A clock gate gives gate in place of arcs and quiet:
+# gate:       the clock_gating_integrated_cell style, the latch state,
+#             the clock and enable pins, and next_state, the function
+#             of the inputs that the latch takes while the clock is
+#             low; the output's function is the clock AND the state
+# window:     ns that each phase of a clock run is given to settle
+
+char::cell axlift_icgiso_1 {
+    ports    {CLK GATE SLEEP VGND VNB VPB VPWR GCLK}
+    supplies {
+        VPWR {primary_power  vdd}
+        VGND {primary_ground 0}
+        VPB  {nwell          vdd}
+        VNB  {pwell          0}
+    }
+    pins {
+        CLK   {input  VPWR}
+        GATE  {input  VPWR}
+        SLEEP {input  VPWR}
+        GCLK  {output VPWR CLK&M0 {!VPWR + VGND}}
+    }
+    gate {
+        style      latch_posedge
+        state      M0
+        clock      CLK
+        enable     GATE
+        next_state GATE&!SLEEP
+    }
+    window   10
+}
+
+# The kit's clock gate, on which the tests run the characteriser
+char::cell sky130_fd_sc_hd__dlclkp_1 {
+    ports    {CLK GATE VGND VNB VPB VPWR GCLK}
+    supplies {
+        VPWR {primary_power  vdd}
+        VGND {primary_ground 0}
+        VPB  {nwell          vdd}
+        VNB  {pwell          0}
+    }
+    pins {
+        CLK  {input  VPWR}
+        GATE {input  VPWR}
+        GCLK {output VPWR CLK&M0 {!VPWR + VGND}}
+    }
+    gate {
+        style      latch_posedge
+        state      M0
+        clock      CLK
+        enable     GATE
+        next_state GATE
+    }
+    window   10
+}
+
+# ------------------------------------------------------------------
 # Access and checks
 # ------------------------------------------------------------------
 
@@ -170,6 +229,8 @@ proc char::entry {name} {
     set entry [dict get $cells $name]
     if {[is_flop $entry]} {
         check_flop $name $entry
+    } elseif {[is_gate $entry]} {
+        check_gate $name $entry
     } else {
         check_entry $name $entry
     }
@@ -178,6 +239,10 @@ proc char::entry {name} {
 
 proc char::is_flop {entry} {
     dict exists $entry flop
+}
+
+proc char::is_gate {entry} {
+    dict exists $entry gate
 }
 
 proc char::inputs {entry} {
@@ -463,6 +528,106 @@ proc char::check_flop {name entry} {
         }
         if {[dict exists $entry shifter enable]} {
             error "$name: a shifting flip-flop takes no enable pin"
+        }
+    }
+    if {![string is double -strict [dict get $entry window]] || [dict get $entry window] <= 0} {
+        error "$name: window must be a number of ns above 0"
+    }
+}
+
+# A clock-gate entry must agree with its pins: a clock and an enable
+# among its inputs, a next state that names every other input and moves
+# one way with each, and one output that is the clock AND the state.
+proc char::check_gate {name entry} {
+    foreach key {ports supplies pins gate window} {
+        if {![dict exists $entry $key]} {
+            error "$name: the cell table gives no $key"
+        }
+    }
+    foreach key {arcs quiet flop shifter isolation} {
+        if {[dict exists $entry $key]} {
+            error "$name: a clock gate takes no $key; its runs follow from its gate key"
+        }
+    }
+    set supplies [dict keys [dict get $entry supplies]]
+    set named [concat $supplies [dict keys [dict get $entry pins]]]
+    if {[lsort $named] ne [lsort [dict get $entry ports]]} {
+        error "$name: ports [dict get $entry ports] are not its supplies and pins ($named)"
+    }
+    dict for {port fields} [dict get $entry supplies] {
+        if {[llength $fields] != 2 || [lindex $fields 0] ni {primary_power primary_ground nwell pwell}} {
+            error "$name: supply $port is not {pg_type level}"
+        }
+    }
+
+    set gate [dict get $entry gate]
+    foreach key {style state clock enable next_state} {
+        if {![dict exists $gate $key]} {
+            error "$name: its gate key gives no $key"
+        }
+    }
+    if {[dict get $gate style] ne "latch_posedge"} {
+        error "$name: gate style '[dict get $gate style]' is not read; only latch_posedge is characterised"
+    }
+    set state [dict get $gate state]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state] || $state in $named} {
+        error "$name: gate state '$state' is no name apart from the ports"
+    }
+
+    set inputs [inputs $entry]
+    set outputs [outputs $entry]
+    dict for {pin fields} [dict get $entry pins] {
+        set rail [lindex $fields 1]
+        if {$rail ni $supplies || [lindex [dict get $entry supplies $rail] 0] ne "primary_power"} {
+            error "$name: pin $pin is related to $rail, which is no primary supply of the cell"
+        }
+        if {[lindex $fields 0] eq "output"} {
+            if {[llength $fields] != 4} {
+                error "$name: output $pin is not {output rail function power_down}"
+            }
+        } elseif {[lindex $fields 0] ne "input" || [llength $fields] != 2} {
+            error "$name: pin $pin is neither {input rail} nor an output"
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "$name: a clock gate needs exactly one output, and it has [llength $outputs]"
+    }
+
+    set clock [dict get $gate clock]
+    set enable [dict get $gate enable]
+    if {$clock ni $inputs} {
+        error "$name: clock pin $clock is no input"
+    }
+    if {$enable ni $inputs || $enable eq $clock} {
+        error "$name: enable pin $enable is no input apart from the clock"
+    }
+    set controls [lsearch -all -inline -not -exact $inputs $clock]
+    set next [dict get $gate next_state]
+    if {[catch {logic::names $next} used]} {
+        error "$name: next_state: $used"
+    }
+    if {[lsort $used] ne [lsort $controls]} {
+        error "$name: next_state '$next' must name exactly the inputs apart from the clock ([join $controls {, }])"
+    }
+    foreach pin $controls {
+        set others [lsearch -all -inline -not -exact $controls $pin]
+        set sense [logic::sense $next $pin [logic::states $others]]
+        if {$sense eq "non_unate"} {
+            error "$name: next_state '$next' moves both ways with $pin"
+        }
+        if {$pin eq $enable && $sense ne "positive_unate"} {
+            error "$name: next_state '$next' does not follow the enable pin $enable"
+        }
+    }
+
+    set output [lindex $outputs 0]
+    set function [function $entry $output]
+    if {[catch {logic::names $function} used] || [lsort $used] ne [lsort [list $clock $state]]} {
+        error "$name: the function of $output is '$function', not $clock&$state"
+    }
+    foreach levels [logic::states [list $clock $state]] {
+        if {[logic::value $function $levels] != ([dict get $levels $clock] && [dict get $levels $state])} {
+            error "$name: the function of $output is '$function', not $clock&$state"
         }
     }
     if {![string is double -strict [dict get $entry window]] || [dict get $entry window] <= 0} {

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {corners logic cells deck ngspice tables flop floptables files} {
+foreach part {corners logic cells deck ngspice tables flop floptables gate gatetables files} {
     source [file join $char_folder $part.tcl]
 }
 
@@ -52,6 +52,9 @@ proc char::result_folder {name corner_name} {
 proc char::session {name corner entry netlist models folder slews loads} {
     if {[is_flop $entry]} {
         return [flop::session $name $corner $entry $netlist $models $folder $slews $loads]
+    }
+    if {[is_gate $entry]} {
+        return [gate::session $name $corner $entry $netlist $models $folder $slews $loads]
     }
     set plan [plan $name $entry $corner $slews $loads]
     set wanted [dict create]

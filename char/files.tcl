@@ -5,6 +5,7 @@
 namespace eval char {
     variable result_keys {cell corner supplies slews loads thresholds arcs pins quiet leakage}
     variable flop_keys {cell corner supplies slews loads thresholds flop arcs pins power constraints leakage}
+    variable gate_keys {cell corner supplies slews loads thresholds gate arcs pins power constraints leakage}
     variable table_keys {
         cell_rise cell_fall rise_transition fall_transition rise_power fall_power
     }
@@ -203,11 +204,59 @@ proc char::check_flop_result {result name} {
     }
 }
 
+# A clock gate's result holds what a flip-flop's does, with its clock
+# arc combinational and positive_unate, and setup and hold by control
+# pin; it is checked as a flip-flop's with each control in turn
+proc char::check_gate_result {result name} {
+    variable gate_keys
+    foreach key $gate_keys {
+        if {![dict exists $result $key]} {
+            error "it has no $key"
+        }
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    if {[llength [dict get $result arcs]] != 1 || ![dict exists $arc type] || ![dict exists $arc sense]} {
+        error "a clock gate has one clock arc with a type and sense"
+    }
+    if {[dict get $arc type] ne "combinational" || [dict get $arc sense] ne "positive_unate"} {
+        error "its clock arc is [dict get $arc type], [dict get $arc sense], not combinational, positive_unate"
+    }
+    set constraints [dict get $result constraints]
+    foreach check {setup hold} {
+        if {![dict exists $constraints $check]} {
+            error "its constraints have no $check"
+        }
+        if {[catch {dict size [dict get $constraints $check]}] || [dict size [dict get $constraints $check]] == 0} {
+            error "its $check names no pin"
+        }
+    }
+    set pins [dict keys [dict get $constraints setup]]
+    if {[lsort $pins] ne [lsort [dict keys [dict get $constraints hold]]]} {
+        error "its setup is of [join $pins {, }] and its hold of [join [dict keys [dict get $constraints hold]] {, }]"
+    }
+    foreach pin $pins {
+        set each [dict remove $result gate]
+        dict set each flop {}
+        dict set each arcs [list [dict merge $arc {type rising_edge sense non_unate}]]
+        foreach check {setup hold} {
+            dict set each constraints $check [dict get $constraints $check $pin]
+        }
+        try {
+            check_flop_result $each $name
+        } on error message {
+            error "$message (with the constraints of $pin)"
+        }
+    }
+}
+
 proc char::check_result {result name} {
     variable result_keys
     variable table_keys
     if {[dict exists $result flop]} {
         return [check_flop_result $result $name]
+    }
+    if {[dict exists $result gate]} {
+        return [check_gate_result $result $name]
     }
     foreach key $result_keys {
         if {![dict exists $result $key]} {

@@ -369,13 +369,14 @@ proc char::flop::metered {entry corner run} {
 }
 
 # Each meter is the source's current copied into a capacitor that a
-# switch holds at 0 V outside its window, which is read at its end
-proc char::flop::meter_lines {entry corner plan} {
+# switch holds at 0 V outside its window, which is read at its end. ns
+# is the namespace whose metered gives the meters of a run.
+proc char::flop::meter_lines {entry corner plan {ns ::char::flop}} {
     set lines [list ".model meter_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e16)"]
     set phases {}
     set seen {}
     foreach run $plan {
-        foreach pair [metered $entry $corner $run] {
+        foreach pair [${ns}::metered $entry $corner $run] {
             if {$pair in $seen} {
                 continue
             }
@@ -398,10 +399,10 @@ proc char::flop::meter_lines {entry corner plan} {
 }
 
 # Lines that measure a run's meters, and the names they leave
-proc char::flop::meter_measures {entry corner run} {
+proc char::flop::meter_measures {entry corner run {ns ::char::flop}} {
     set lines {}
     set names {}
-    foreach pair [metered $entry $corner $run] {
+    foreach pair [${ns}::metered $entry $corner $run] {
         lassign $pair source phase
         set to [char::number [lindex [window $entry $phase] 1]]
         set label ${source}_$phase
@@ -549,8 +550,11 @@ proc char::flop::check_time {at slew_index edge} {
 # Lines that bisect every used copy at once. Vectors lo, hi, passed and
 # failed of the run live in the const plot, so that they outlive each
 # step's plot. ranges holds {low high} of each copy in seconds; checks
-# holds for each copy the instants, as ngspice expressions, and the
-# level (1 or 0) that Q must then be within band of; sources is a
+# holds for each copy triples {from to level}: the output must be
+# within band of level (1 or 0) at from, where from and to are the
+# same ngspice expression, or else all the way from one to the other,
+# and at level reach it must come within band of 1 somewhere between;
+# sources is a
 # script run in the caller for the lines that drive the copies from
 # t_COPY, the value tried in a step. A pass lowers hi and a miss raises
 # lo, so that hi ends on the least value that passed.
@@ -571,8 +575,12 @@ proc char::flop::bisection {entry corner run ranges checks stop sources} {
         lassign [lindex $ranges $index] low high
         lappend lines "let lo_$id\[$index\] = [char::number $low]" "let hi_$id\[$index\] = [char::number $high]"
         set count 0
-        foreach {time level} [lindex $checks $index] {
-            lappend lines "let check${copy}_[incr count] = $time"
+        foreach {from to level} [lindex $checks $index] {
+            incr count
+            lappend lines "let check${copy}_$count = $from"
+            if {$from ne $to} {
+                lappend lines "let until${copy}_$count = $to"
+            }
         }
     }
 
@@ -591,10 +599,15 @@ proc char::flop::bisection {entry corner run ranges checks stop sources} {
         set index [expr {$copy - 1}]
         set terms {}
         set count 0
-        foreach {time level} [lindex $checks $index] {
+        foreach {from to level} [lindex $checks $index] {
             set label q${copy}_[incr count]
-            lappend step_lines "meas tran $label find v($node) at=\$&check${copy}_$count"
-            lappend terms [expr {$level ? "($label ge $upper)" : "($label le $lower)"}]
+            if {$from eq $to} {
+                lappend step_lines "meas tran $label find v($node) at=\$&check${copy}_$count"
+            } else {
+                set measure [expr {$level eq "reach" ? "max" : $level ? "min" : "max"}]
+                lappend step_lines "meas tran $label $measure v($node) from=\$&check${copy}_$count to=\$&until${copy}_$count"
+            }
+            lappend terms [expr {$level eq "reach" || $level ? "($label ge $upper)" : "($label le $lower)"}]
         }
         lappend step_lines "let pass_$id\[$index\] = [join $terms { * }]"
     }
@@ -658,7 +671,9 @@ proc char::flop::constraint_run {entry corner run} {
         set q_edge [expr {$check eq "setup" ? $edge : ($rising ? "fall" : "rise")}]
         set level [expr {$q_edge eq "rise"}]
         lappend ranges [range $check [list $clock_ramp $data_ramp]]
-        lappend checks [list [check_time $second $related $q_edge] $level [char::number [last_instant $stop]] $level]
+        set last [char::number [last_instant $stop]]
+        lappend checks [list [check_time $second $related $q_edge] [check_time $second $related $q_edge] $level \
+            $last $last $level]
     }
 
     set old [char::number [expr {$rising ? 0.0 : $data_high}]]
@@ -735,11 +750,35 @@ proc char::flop::pulse_run {entry corner run} {
             [list [ns [lindex $changes 0]] $data_high $fast [ns [lindex $changes 1]] 0.0 $fast] $stop]]
         lappend fixed [load_line $copy $::char::flop::load]
         lappend ranges [range pulse [list [ns [char::ramp [lindex $related_slews $index]]]]]
+        set settled [char::number [ns [expr {$second + 5.0}]]]
+        set last [char::number [last_instant $stop]]
         lappend checks [list \
-            [check_time $second $index rise] 1 [char::number [ns [expr {$second + 5.0}]]] 1 \
-            [check_time $third $index fall] 0 [char::number [last_instant $stop]] 0]
+            [check_time $second $index rise] [check_time $second $index rise] 1 $settled $settled 1 \
+            [check_time $third $index fall] [check_time $third $index fall] 0 $last $last 0]
     }
 
+    set sources {
+        set step_lines {}
+        for {set copy 1} {$copy <= $used} {incr copy} {
+            lassign [pulse_point $copy] level index
+            set ramp [ns [char::ramp [lindex $related_slews $index]]]
+            lappend step_lines {*}[pulse_clock [input_source $clock $copy] $copy $level $ramp $clock_high $stop]
+        }
+        set step_lines
+    }
+    lassign [bisection $entry $corner $run $ranges $checks $stop $sources] lines names
+    list [concat $fixed $lines] $names
+}
+
+# Step lines that set a clock source to the pulse run's waveform: a
+# rise at first, and for high pulses a fall 4 ns later, then pulses of
+# width t_COPY at second and third, high ones starting there and low
+# ones ending there
+proc char::flop::pulse_clock {source copy level ramp clock_high stop} {
+    variable first
+    variable second
+    variable third
+    set fast [setup_ramp]
     set flat 1e-12
     set high [char::number $clock_high]
     set end [char::number $stop]
@@ -747,54 +786,46 @@ proc char::flop::pulse_run {entry corner run} {
     set rise_end [char::number [expr {[ns $first] + $fast / 2}]]
     set fall_start [char::number [expr {[ns [expr {$first + 4.0}]] - $fast / 2}]]
     set fall_end [char::number [expr {[ns [expr {$first + 4.0}]] + $fast / 2}]]
-    set sources {
-        set step_lines {}
-        for {set copy 1} {$copy <= $used} {incr copy} {
-            lassign [pulse_point $copy] level index
-            set ramp [ns [char::ramp [lindex $related_slews $index]]]
-            set half [char::number [expr {$ramp / 2}]]
-            set full [char::number $ramp]
-            set source [input_source $clock $copy]
-            # m: half the ramp, or where the pulse is a triangle half its
-            # width less the 1 ps top that keeps the PWL times rising
-            set wide [char::number [expr {$ramp + $flat}]]
-            set narrow "(t_$copy - [char::number $flat]) * (t_$copy gt [char::number $flat]) / 2"
+    set step_lines {}
+
+    set half [char::number [expr {$ramp / 2}]]
+    set full [char::number $ramp]
+    # m: half the ramp, or where the pulse is a triangle half its
+    # width less the 1 ps top that keeps the PWL times rising
+    set wide [char::number [expr {$ramp + $flat}]]
+    set narrow "(t_$copy - [char::number $flat]) * (t_$copy gt [char::number $flat]) / 2"
+    lappend step_lines \
+        "let m_$copy = (t_$copy ge $wide) * $half + (t_$copy lt $wide) * $narrow" \
+        "let e_$copy = t_$copy - 2 * m_$copy"
+    set points [list 0 0 $rise_start 0 $rise_end $high]
+    if {$level eq "high"} {
+        lappend step_lines "let top_$copy = $high * (0.5 + m_$copy / $full)"
+        lappend points $fall_start $high $fall_end 0
+        foreach at [list [ns $second] [ns $third]] pulse {a b} {
             lappend step_lines \
-                "let m_$copy = (t_$copy ge $wide) * $half + (t_$copy lt $wide) * $narrow" \
-                "let e_$copy = t_$copy - 2 * m_$copy"
-            set points [list 0 0 $rise_start 0 $rise_end $high]
-            if {$level eq "high"} {
-                lappend step_lines "let top_$copy = $high * (0.5 + m_$copy / $full)"
-                lappend points $fall_start $high $fall_end 0
-                foreach at [list [ns $second] [ns $third]] pulse {a b} {
-                    lappend step_lines \
-                        "let ${pulse}0_$copy = [char::number $at] - $half" \
-                        "let ${pulse}1_$copy = [char::number $at] + m_$copy" \
-                        "let ${pulse}2_$copy = ${pulse}1_$copy + e_$copy" \
-                        "let ${pulse}3_$copy = [char::number $at] + t_$copy + $half"
-                    lappend points \$&${pulse}0_$copy 0 \$&${pulse}1_$copy \$&top_$copy \
-                        \$&${pulse}2_$copy \$&top_$copy \$&${pulse}3_$copy 0
-                }
-                lappend points $end 0
-            } else {
-                lappend step_lines "let bottom_$copy = $high * (0.5 - m_$copy / $full)"
-                foreach at [list [ns $second] [ns $third]] pulse {a b} {
-                    lappend step_lines \
-                        "let ${pulse}0_$copy = [char::number $at] - t_$copy - $half" \
-                        "let ${pulse}1_$copy = [char::number $at] - t_$copy + m_$copy" \
-                        "let ${pulse}2_$copy = ${pulse}1_$copy + e_$copy" \
-                        "let ${pulse}3_$copy = [char::number $at] + $half"
-                    lappend points \$&${pulse}0_$copy $high \$&${pulse}1_$copy \$&bottom_$copy \
-                        \$&${pulse}2_$copy \$&bottom_$copy \$&${pulse}3_$copy $high
-                }
-                lappend points $end $high
-            }
-            lappend step_lines "alter $source dc=0" "alter @$source\[pwl\] = \[ [join $points { }] \]"
+                "let ${pulse}0_$copy = [char::number $at] - $half" \
+                "let ${pulse}1_$copy = [char::number $at] + m_$copy" \
+                "let ${pulse}2_$copy = ${pulse}1_$copy + e_$copy" \
+                "let ${pulse}3_$copy = [char::number $at] + t_$copy + $half"
+            lappend points \$&${pulse}0_$copy 0 \$&${pulse}1_$copy \$&top_$copy \
+                \$&${pulse}2_$copy \$&top_$copy \$&${pulse}3_$copy 0
         }
-        set step_lines
+        lappend points $end 0
+    } else {
+        lappend step_lines "let bottom_$copy = $high * (0.5 - m_$copy / $full)"
+        foreach at [list [ns $second] [ns $third]] pulse {a b} {
+            lappend step_lines \
+                "let ${pulse}0_$copy = [char::number $at] - t_$copy - $half" \
+                "let ${pulse}1_$copy = [char::number $at] - t_$copy + m_$copy" \
+                "let ${pulse}2_$copy = ${pulse}1_$copy + e_$copy" \
+                "let ${pulse}3_$copy = [char::number $at] + $half"
+            lappend points \$&${pulse}0_$copy $high \$&${pulse}1_$copy \$&bottom_$copy \
+                \$&${pulse}2_$copy \$&bottom_$copy \$&${pulse}3_$copy $high
+        }
+        lappend points $end $high
     }
-    lassign [bisection $entry $corner $run $ranges $checks $stop $sources] lines names
-    list [concat $fixed $lines] $names
+    lappend step_lines "alter $source dc=0" "alter @$source\[pwl\] = \[ [join $points { }] \]"
+    return $step_lines
 }
 
 # ------------------------------------------------------------------
@@ -876,7 +907,9 @@ proc char::flop::describe {run} {
     }
 }
 
-proc char::flop::deck {name entry corner plan netlist models} {
+# ns is the namespace whose run_lines, describe and metered give the
+# runs, a flip-flop's or a clock gate's
+proc char::flop::deck {name entry corner plan netlist models {ns ::char::flop}} {
     variable copies
     variable options
     set supplies [char::supply_levels $entry $corner]
@@ -900,20 +933,19 @@ proc char::flop::deck {name entry corner plan netlist models} {
     }
 
     lappend lines "" "* charge meters"
-    lappend lines {*}[meter_lines $entry $corner $plan]
+    lappend lines {*}[meter_lines $entry $corner $plan $ns]
 
     lappend lines "" ".option $options" ".control" "set num_threads=1"
     set leaking 0
     foreach run $plan {
         set id [dict get $run id]
-        lappend lines "" "* $id: [describe $run]"
-        if {$leaking} {
-            error "$name: run $id comes after the leakage run, which lowers gmin"
-        }
+        lappend lines "" "* $id: [${ns}::describe $run]"
         if {[dict get $run kind] eq "leak"} {
             set leaking 1
+        } elseif {$leaking} {
+            error "$name: run $id comes after a leakage run, which lowers gmin"
         }
-        lassign [run_lines $entry $corner $run] measured names
+        lassign [${ns}::run_lines $entry $corner $run] measured names
         lappend lines {*}$measured
         lappend lines {*}[echo $id $names]
         lappend lines "destroy all"

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 set char_folder [file dirname [file normalize [info script]]]
-foreach part {corners logic cells deck flop files} {
+foreach part {corners logic cells deck flop gate files} {
     source [file join $char_folder $part.tcl]
 }
 
@@ -121,11 +121,15 @@ proc char::liberty::check_conditions {result corner map} {
 
 # A result must hold what the cell table now asks of the cell
 proc char::liberty::check_entry {name entry result} {
-    if {[char::is_flop $entry] != [dict exists $result flop]} {
-        error "$name is [expr {[char::is_flop $entry] ? "a flip-flop" : "combinational"}] in the cell table, and its result is not"
+    set kind [expr {[char::is_flop $entry] ? "a flip-flop" : [char::is_gate $entry] ? "a clock gate" : "combinational"}]
+    if {[char::is_flop $entry] != [dict exists $result flop] || [char::is_gate $entry] != [dict exists $result gate]} {
+        error "$name is $kind in the cell table, and its result is not"
     }
     if {[char::is_flop $entry]} {
         return [check_flop_entry $name $entry $result]
+    }
+    if {[char::is_gate $entry]} {
+        return [check_gate_entry $name $entry $result]
     }
     set wanted [lmap arc [dict get $entry arcs] {lrange $arc 0 1}]
     set found [lmap arc [dict get $result arcs] {list [dict get $arc from] [dict get $arc to]}]
@@ -167,6 +171,32 @@ proc char::liberty::check_flop_entry {name entry result} {
     }
 }
 
+proc char::liberty::check_gate_entry {name entry result} {
+    if {[dict merge {} [dict get $result gate]] ne [dict merge {} [dict get $entry gate]]} {
+        error "$name has gate [dict get $result gate] in its result, and [dict get $entry gate] in the cell table"
+    }
+    set arc [lindex [dict get $result arcs] 0]
+    set wanted [list [char::gate::clock $entry] [char::gate::output $entry]]
+    if {[list [dict get $arc from] [dict get $arc to]] ne $wanted} {
+        error "$name has its clock arc from [dict get $arc from] to [dict get $arc to], and the cell table gives $wanted"
+    }
+    set inputs [char::inputs $entry]
+    if {[lsort [dict keys [dict get $result pins]]] ne [lsort $inputs]} {
+        error "$name has capacitances of [dict keys [dict get $result pins]] in its result, and inputs $inputs in the cell table"
+    }
+    foreach check {setup hold} {
+        if {[lsort [dict keys [dict get $result constraints $check]]] ne [lsort [char::gate::controls $entry]]} {
+            error "$name has $check of [dict keys [dict get $result constraints $check]] in its result, and controls [char::gate::controls $entry] in the cell table"
+        }
+    }
+    set pins [concat $inputs [char::outputs $entry]]
+    set states [lmap state [dict get $result leakage] {char::logic::when [dict get $state state] $pins}]
+    set every [lmap state [char::gate::leak_states $entry] {char::logic::when $state $pins}]
+    if {[lsort $states] ne [lsort $every]} {
+        error "$name has leakage in states [join $states {, }], not in every state of its clock, controls and output"
+    }
+}
+
 # voltage_map lines of text against the limits file, read again
 proc char::liberty::check_written {text limits corner_name} {
     set map [voltage_map [char::corners::corner $limits $corner_name]]
@@ -191,7 +221,7 @@ proc char::liberty::check_written {text limits corner_name} {
 # Library
 # ------------------------------------------------------------------
 
-proc char::liberty::header {corner map {flops 0}} {
+proc char::liberty::header {corner map {constraints 0}} {
     set name [dict get $corner name]
     set thresholds $::char::thresholds
     open_group "library (\"axlift__$name\")"
@@ -255,8 +285,8 @@ proc char::liberty::header {corner map {flops 0}} {
     line "index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
     close_group
 
-    # Constraint templates of the kit's flip-flops
-    if {$flops} {
+    # Constraint templates of the kit's flip-flops and clock gates
+    if {$constraints} {
         open_group "lu_table_template (\"vio_3_3_1\")"
         quoted variable_1 related_pin_transition
         quoted variable_2 constrained_pin_transition
@@ -277,6 +307,9 @@ proc char::liberty::header {corner map {flops 0}} {
 proc char::liberty::cell {name entry result area ranges} {
     if {[char::is_flop $entry]} {
         return [flop_cell $name $entry $result $area $ranges]
+    }
+    if {[char::is_gate $entry]} {
+        return [gate_cell $name $entry $result $area]
     }
     set inputs [char::inputs $entry]
     set slews [dict get $result slews]
@@ -558,6 +591,156 @@ proc char::liberty::flop_cell {name entry result area ranges} {
 }
 
 # ------------------------------------------------------------------
+# Clock gate
+# ------------------------------------------------------------------
+
+proc char::liberty::input_power {result pin} {
+    foreach group [dict get $result power] {
+        if {[dict get $group pin] ne $pin} {
+            continue
+        }
+        open_group "internal_power ()"
+        if {[dict get $group when] ne ""} {
+            quoted when [dict get $group when]
+        }
+        foreach edge {rise fall} {
+            table ${edge}_power power_inputs_1 [dict get $result slews] "" [dict get $group ${edge}_power]
+        }
+        close_group
+    }
+}
+
+# Statetable rows of the latch: the next state of every level of the
+# controls while the clock is low, and no change while it is high
+proc char::liberty::statetable_rows {entry} {
+    set controls [char::gate::controls $entry]
+    set order [lsearch -all -inline -not -exact [char::inputs $entry] [char::gate::clock $entry]]
+    set rows {}
+    foreach state [char::logic::states $order] {
+        set levels [lmap pin $order {expr {[dict get $state $pin] ? "H" : "L"}}]
+        set next [expr {[char::logic::value [char::gate::next_state $entry] $state] ? "H" : "L"}]
+        lappend rows "L [join $levels { }] : - : $next"
+    }
+    lappend rows "H [join [lrepeat [llength $order] -] { }] : - : N"
+    return $rows
+}
+
+# The clock-gating form of the kit's sky130_fd_sc_hd__dlclkp_1: the
+# latch as a statetable on an internal pin, the output's state_function
+# of the clock and that pin, and the clock_gate pin attributes
+proc char::liberty::gate_cell {name entry result area} {
+    set gate [dict get $entry gate]
+    set clock [dict get $gate clock]
+    set enable [dict get $gate enable]
+    set state [dict get $gate state]
+    set output [char::gate::output $entry]
+    set inputs [char::inputs $entry]
+    set controls [lsearch -all -inline -not -exact $inputs $clock]
+    set pins [concat $inputs [list $output]]
+
+    line ""
+    open_group "cell (\"$name\")"
+    attribute area [number $area]
+    quoted clock_gating_integrated_cell [dict get $gate style]
+
+    set total 0.0
+    foreach leak [dict get $result leakage] {
+        set total [expr {$total + [dict get $leak value]}]
+    }
+    attribute cell_leakage_power [number [expr {$total / [llength [dict get $result leakage]]}]]
+    foreach leak [dict get $result leakage] {
+        open_group "leakage_power ()"
+        quoted when [char::logic::when [dict get $leak state] $pins]
+        attribute value [number [dict get $leak value]]
+        close_group
+    }
+
+    pg_pins [dict get $entry supplies]
+
+    set constraints [dict get $result constraints]
+    set related [dict get $constraints related_slews]
+    set constrained [dict get $constraints constrained_slews]
+    foreach pin $inputs {
+        set figures [dict get $result pins $pin]
+        open_group "pin (\"$pin\")"
+        attribute direction input
+        if {$pin eq $clock} {
+            attribute clock true
+            attribute clock_gate_clock_pin true
+        } elseif {$pin eq $enable} {
+            attribute clock_gate_enable_pin true
+        }
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            attribute $key [number [dict get $figures $key]]
+        }
+        attribute max_transition [number [lindex $::char::slews end]]
+        quoted related_power_pin [char::rail $entry $pin]
+        quoted related_ground_pin VGND
+        input_power $result $pin
+        if {$pin eq $clock} {
+            open_group "timing ()"
+            quoted related_pin $clock
+            attribute timing_type min_pulse_width
+            foreach edge {rise fall} level {high low} {
+                table ${edge}_constraint constraint_3_0_1 $related "" [dict get $constraints pulse $level]
+            }
+            close_group
+        } else {
+            foreach check {setup hold} {
+                open_group "timing ()"
+                quoted related_pin $clock
+                attribute timing_type ${check}_rising
+                foreach edge {rise fall} {
+                    table ${edge}_constraint vio_3_3_1 $related $constrained [dict get $constraints $check $pin $edge]
+                }
+                close_group
+            }
+        }
+        close_group
+    }
+
+    lassign [dict get $entry pins $output] -> rail function power_down
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set arc [lindex [dict get $result arcs] 0]
+    set tables [dict get $arc tables]
+    open_group "pin (\"$output\")"
+    attribute direction output
+    attribute clock_gate_out_pin true
+    quoted state_function $function
+    attribute max_capacitance [number [lindex $loads end]]
+    quoted power_down_function $power_down
+    quoted related_power_pin $rail
+    quoted related_ground_pin VGND
+    open_group "timing ()"
+    quoted related_pin $clock
+    attribute timing_sense [dict get $arc sense]
+    attribute timing_type [dict get $arc type]
+    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+        table $kind del_1_7_7 $slews $loads [dict get $tables $kind]
+    }
+    close_group
+    open_group "internal_power ()"
+    quoted related_pin $clock
+    foreach edge {rise fall} {
+        table ${edge}_power power_outputs_1 $slews $loads [dict get $tables ${edge}_power]
+    }
+    close_group
+    close_group
+
+    open_group "pin (\"$state\")"
+    attribute direction internal
+    quoted internal_node $state
+    quoted related_power_pin VPWR
+    quoted related_ground_pin VGND
+    close_group
+    open_group "statetable (\"[join [concat [list $clock] $controls] { }]\", \"$state\")"
+    quoted table [join [statetable_rows $entry] ", "]
+    close_group
+    close_group
+}
+
+# ------------------------------------------------------------------
 # Whole file
 # ------------------------------------------------------------------
 
@@ -601,14 +784,14 @@ proc char::liberty::build {corner_name limits cells results lefs} {
         lappend found [list $name $entry $result [area [file join $lefs $name.lef] $name]]
     }
 
-    set flops 0
+    set constraints 0
     foreach item $found {
-        if {[char::is_flop [lindex $item 1]]} {
-            set flops 1
+        if {[char::is_flop [lindex $item 1]] || [char::is_gate [lindex $item 1]]} {
+            set constraints 1
         }
     }
     line "/* generated by char/liberty.tcl from the ngspice runs of char/char.tcl, corner $corner_name */"
-    header $corner $map $flops
+    header $corner $map $constraints
     foreach item $found {
         cell {*}$item $ranges
     }
