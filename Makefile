@@ -25,7 +25,8 @@ RESULTS    := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CORNERS),build/cha
 LIBERTY    := $(CORNERS:%=build/lib/axlift__%.lib)
 MODELS     := $(CHAR_CELLS:%=build/verilog/%.v)
 KIT_FLOP   := sky130_fd_sc_hd__dfxtp_1
-KIT_EXTRACTED := build/extracted/$(KIT_FLOP).spice
+KIT_GATE   := sky130_fd_sc_hd__dlclkp_1
+KIT_EXTRACTED := build/extracted/$(KIT_FLOP).spice build/extracted/$(KIT_GATE).spice
 BLACKBOX   := build/blackbox/axlift__blackbox.v
 
 # Documents; the tests render their own cases through the same rule
@@ -96,9 +97,10 @@ models: $(MODELS)
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract $(CONFIG) $*
 
-# The kit's flip-flop, the reference of the clock-pin and energy tests
+# The kit's flip-flop and clock gate, the references of the clock-pin,
+# energy and characteriser tests
 $(KIT_EXTRACTED):
-	signoff extract $(CONFIG) $(KIT_FLOP)
+	signoff extract $(CONFIG) $(notdir $(basename $@))
 
 # One ngspice session for each cell and corner, one on each core
 .SECONDEXPANSION:

@@ -662,7 +662,98 @@ that never passed, or never failed, stops the characterisation. The clock ramps
 keep their slew in a pulse, so a pulse narrower than its ramp is a triangle
 whose edges cross half the swing the tried width apart.
 
-6.5 Clock-pin capacitance
+6.5 Clock-gate constraints
+--------------------------
+
+A clock gate (axlift_icgiso_1) is characterised as a latch that is open
+while CLK is low and an AND of CLK and the latched enable E, with
+E = GATE & !SLEEP. Its Liberty takes the clock-gating form of the kit's
+sky130_fd_sc_hd__dlclkp_1: clock_gating_integrated_cell latch_posedge, the
+latch as a statetable on the internal pin M0, GCLK with state_function
+CLK&M0, and clock_gate_clock_pin, clock_gate_enable_pin and
+clock_gate_out_pin on CLK, GATE and GCLK. SLEEP is a plain input with its
+own setup and hold. The CLK to GCLK arc is combinational and
+positive_unate on the 7 by 7 index, with E latched at 1.
+
+Setup and hold of GATE and of SLEEP are bisected against the CLK rise on
+the grid and with the nine copies, steps and spans of section 6.4. GCLK
+carries 0.5 fF. A step passes where GCLK gives a full pulse of the enable
+that must be latched, or no pulse at all, as listed below. Each figure is
+the least value that passed.
+
+=============  =====================================================  ================
+Enable         Step                                                   GCLK must give
+=============  =====================================================  ================
+latched at 1   the clock rises, and GCLK is judged from 1.2 times      a full pulse,
+               the nominal delay after the CLK crossing to the end     within 10 % of
+               of the 5 ns high phase                                  VPWR throughout
+latched at 0   the clock rises, and GCLK is judged from the start      no pulse, within
+               of the CLK ramp to the end of the high phase            10 % of VGND
+                                                                       throughout
+=============  =====================================================  ================
+
+The nominal delay is the time from the CLK rise to GCLK within 10 % of
+VPWR, with E latched at 1 from the operating point, for each clock slew.
+The constraints are defined as listed below. The other control sits where
+the one judged moves E, so SLEEP is at 0 in the GATE runs and GATE at 1 in
+the SLEEP runs, and the control starts at its old level in the
+operating point, the state that a long low phase of CLK leaves.
+
+=================  =====================================================  ===============
+Figure             Step                                                   Enable judged
+=================  =====================================================  ===============
+setup, rise/fall   the control takes its new level the tried time         the new one
+                   before the CLK rise
+hold, rise/fall    the control leaves its old level the tried time        the old one
+                   after the CLK rise
+pulse width high   a high CLK pulse of the tried width after GATE set E   E at 1, then 0
+                   in the low phase before it; GCLK must reach 90 % of
+                   VPWR and be back below 10 % 5 ns after the pulse
+                   starts, and a second pulse after GATE cleared E must
+                   give none
+pulse width low    a low CLK pulse of the tried width after GATE cleared  E at 0, then 1
+                   E in the high phase before it; after the CLK rise
+                   GCLK must give none, and after a second low pulse,
+                   with E set in the high phase before, a full pulse
+=================  =====================================================  ===============
+
+Rise and fall name the edge of the control. A SLEEP rise clears E, so
+its setup is judged on no pulse and its hold on a full pulse, the
+reverse of GATE. The table runs also give the pin capacitances, the
+internal power of each control with CLK low and high, the CLK pin's own
+energy with GCLK still, and leakage in every state of CLK, the controls
+and GCLK (twelve states for icgiso_1, in two runs of at most nine copies).
+
+The characteriser was checked on the kit's dlclkp_1, extracted by
+``signoff extract``, at tt_025C_1v80 by ``tclsh tests/one.tcl
+tests/gatechar.test`` at commit 921fd5f. The figures below are at a
+clock slew of 0.5 ns and a GATE slew of 0.5 ns, and CLK to GCLK at a
+slew of 0.053 ns into 0.0615 pF, interpolated in the kit's table.
+
+========================  ==========  ===========
+Figure                    Measured    Kit Liberty
+========================  ==========  ===========
+CLK to GCLK rise          0.5642 ns   0.5238 ns
+CLK to GCLK fall          0.3267 ns   0.3329 ns
+setup, GATE rise          0.1497 ns   0.1521 ns
+hold, GATE rise           -0.1078 ns  -0.1152 ns
+setup, GATE fall          0.2576 ns   0.1656 ns
+hold, GATE fall           -0.1977 ns  -0.1616 ns
+CLK capacitance           4.647 fF    4.151 fF
+minimum low pulse, CLK    0.449 ns    0.833 ns
+========================  ==========  ===========
+
+The figures of a falling GATE differ from the kit's because no pulse
+means GCLK below 10 % of VPWR here, and a runt that the kit's criterion
+allows fails this one. The whole corner took 48 s to 54 s on one core.
+A second simulation at a five times smaller step with the
+characteriser's solver options (chgtol 1e-15, trtol 3) works at each
+stated figure and is disturbed 30 % short of it. With chgtol 1e-16 and
+trtol 0.15 the boundary moves 3 ps later for a rising GATE and 7 ps
+later for a falling one, so at the stated setup of a falling GATE GCLK
+rises to 0.24 V, and 10 ps later it works.
+
+6.6 Clock-pin capacitance
 -------------------------
 
 The CLK capacitance of lsdff_1 in the Liberty is checked by a second
