@@ -10,8 +10,10 @@
 
 namespace eval char::gate {
     # Constraint and reference runs, ns: the judged clock rise, and the
-    # time that the clock then stays high until the run ends
-    variable rise 10.0
+    # time that the clock then stays high until the run ends. The
+    # widest range of the grid puts the earliest control edge at
+    # 1.55 ns; a rise at 10 ns gave the same figures 5 % slower.
+    variable rise 6.0
     variable high 5.0
 
     # Pulse runs, ns after first and second: the enable pin moves while
