@@ -753,6 +753,11 @@ trtol 0.15 the boundary moves 3 ps later for a rising GATE and 7 ps
 later for a falling one, so at the stated setup of a falling GATE GCLK
 rises to 0.24 V, and 10 ps later it works.
 
+A corner of axlift_icgiso_1, with eight constraints and table runs of 18
+phases, took 101 s alone on one core (``taskset -c 3 tclsh char/char.tcl
+axlift_icgiso_1 tt_025C_1v80`` at commit 23e55ff, on the layout of commit
+6e707c4), and 98 s to 112 s a corner for all six with three sessions at once.
+
 6.6 Clock-pin capacitance
 -------------------------
 
