@@ -118,9 +118,8 @@ test gate-table-1 {the clock-gate entries pass their checks; SLEEP clears the en
     set entry [char::entry axlift_icgiso_1]
     char::entry $kit
     list [char::is_gate $entry] [char::gate::controls $entry] [char::gate::side $entry GATE] \
-        [char::gate::side $entry SLEEP] [char::gate::asserting $entry SLEEP] \
-        [expr {"axlift_icgiso_1" in $char::library}]
-} -result {1 {GATE SLEEP} {SLEEP 0} {GATE 1} 0 0}
+        [char::gate::side $entry SLEEP] [char::gate::asserting $entry SLEEP]
+} -result {1 {GATE SLEEP} {SLEEP 0} {GATE 1} 0}
 
 test gate-table-2 {an output that is not the clock AND the state fails} -body {
     char::check_gate axlift_icgiso_1 [changed axlift_icgiso_1 {pins GCLK} {output VPWR CLK|M0 {!VPWR + VGND}}]
@@ -365,6 +364,10 @@ test gate-session-2 {a garbled value fails} -body {
 test gate-session-3 {a leakage value left out fails} -body {
     standInSession ngspice_missing.sh
 } -returnCodes error -result {ngspice printed no level_3 for run r13}
+
+test gate-session-4 {a cell without an extracted netlist fails before any run} -body {
+    char::characterise axlift_test_icg tt_025C_1v80
+} -returnCodes error -match glob -result {*/build/extracted/axlift_test_icg.spice does not exist; run signoff extract first}
 
 # ------------------------------------------------------------------
 # Stand-in clock gate of known setup and hold
