@@ -758,6 +758,18 @@ phases, took 101 s alone on one core (``taskset -c 3 tclsh char/char.tcl
 axlift_icgiso_1 tt_025C_1v80`` at commit 23e55ff, on the layout of commit
 6e707c4), and 98 s to 112 s a corner for all six with three sessions at once.
 
+The boundary of a full pulse is soft on axlift_icgiso_1. Near the
+stated setup of a rising GATE the latch is only partly set, so the least
+GCLK over the window climbs slowly with the setup and scatters by about
+50 mV between runs that differ only in their time points. On one copy
+at tt, at the middle point of the grid, GCLK reaches 1.54 V at the
+stated 0.2396 ns and works from 10 ps later, with the characteriser's
+options at its own step, at a five times smaller one and with chgtol
+1e-16 and trtol 0.15. A falling GATE is sharp and works from 5 ps past
+its stated 0.4971 ns. The stated figures therefore hold to about 10 ps
+at that point. The deck is tests/cases/probes/icgiso_setup_band.sp,
+run at commit 23e55ff on the layout of commit 6e707c4.
+
 6.6 Clock-pin capacitance
 -------------------------
 
