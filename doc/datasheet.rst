@@ -745,7 +745,7 @@ minimum low pulse, CLK    0.449 ns    0.833 ns
 
 The figures of a falling GATE differ from the kit's because no pulse
 means GCLK below 10 % of VPWR here, and a runt that the kit's criterion
-allows fails this one. The whole corner took 48 s to 54 s on one core.
+allows fails this one. The whole corner took 47 s to 54 s on one core.
 A second simulation at a five times smaller step with the
 characteriser's solver options (chgtol 1e-15, trtol 3) works at each
 stated figure and is disturbed 30 % short of it. With chgtol 1e-16 and
