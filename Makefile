@@ -98,7 +98,7 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
 	signoff extract $(CONFIG) $*
 
 # The kit's flip-flop and clock gate, the references of the clock-pin,
-# energy, runt and clock-charge tests
+# energy, runt, clock-charge and characteriser tests
 $(KIT_EXTRACTED):
 	signoff extract $(CONFIG) $(basename $(@F))
 
