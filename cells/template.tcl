@@ -52,6 +52,23 @@ proc axlift::layer {name} {
 proc axlift::rect {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
     magic::paint [layer $layer]
+    cut $layer $x0 $y0 $x1 $y1
+}
+
+# Every contact cut of the cell, as {LEF-layer x0 y0 x1 y1} in um. Magic
+# draws a via1 with its 0.055 um enclosure, and an mcon as its cut.
+proc axlift::cut {layer x0 y0 x1 y1} {
+    variable cuts
+    switch -- $layer {
+        viali {
+            lappend cuts [list mcon $x0 $y0 $x1 $y1]
+        }
+        via1 {
+            set e 0.055
+            lappend cuts [list via {*}[lmap v [list [expr {$x0 + $e}] [expr {$y0 + $e}] \
+                [expr {$x1 - $e}] [expr {$y1 - $e}]] {format %.3f $v}]]
+        }
+    }
 }
 
 # ------------------------------------------------------------------
@@ -97,6 +114,7 @@ proc axlift::begin {name sites rows order} {
     variable port_order $order
     variable port_labels {}
     variable hints {}
+    variable cuts {}
     variable width  [expr {$sites * $axlift::site}]
     variable height [expr {$rows * $axlift::row}]
     drc off
@@ -244,7 +262,49 @@ proc axlift::finish {outdir class site} {
     # with one obstruction, and the router then found no access to A.
     set lef [file join $outdir lef $cell.lef]
     lef write $lef
-    header $lef "# $cell.lef: written by Magic lef write from cells/$cell.tcl"
+    add_cut_obstructions $lef
+    header $lef "# $cell.lef: written by Magic lef write from cells/$cell.tcl, with the cells' cuts added as obstructions"
+}
+
+# Magic's LEF holds no cut layer, so a router that reaches a pin on li
+# drops its own mcon without seeing the cell's. In the routed block one
+# landed 0.05 um from an inner mcon of lsdff_1's CLK (mcon.2). Every cut
+# of the cell is therefore added to its obstructions.
+proc axlift::add_cut_obstructions {path} {
+    variable cell
+    variable cuts
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach layer {mcon via} {
+        set rects [lsort -unique [lmap c $cuts {
+            if {[lindex $c 0] ne $layer} continue
+            format "        RECT %.3f %.3f %.3f %.3f ;" {*}[lrange $c 1 end]
+        }]]
+        if {[llength $rects]} {
+            lappend lines "      LAYER $layer ;" {*}$rects
+        }
+    }
+    if {![llength $lines]} {
+        return
+    }
+    set block [join $lines \n]
+    set close "\n  END\nEND $cell\n"
+    if {[string first "\n  OBS\n" $text] >= 0 && [string first $close $text] >= 0} {
+        set at [string last $close $text]
+        set text "[string range $text 0 $at]$block$close[string range $text [expr {$at + [string length $close]}] end]"
+    } elseif {[string first "\nEND $cell\n" $text] >= 0} {
+        set at [string last "\nEND $cell\n" $text]
+        set tail [string range $text [expr {$at + [string length "\nEND $cell\n"]}] end]
+        set text "[string range $text 0 $at]  OBS\n$block\n  END\nEND $cell\n$tail"
+    } else {
+        error "axlift: the LEF of $cell has no END $cell"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc axlift::add_hints {mag} {
