@@ -684,6 +684,330 @@ test deck-fault-3 {the same bugs fail the table} -body {
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]*$}
 
 # ------------------------------------------------------------------
+# Clock gate
+# ------------------------------------------------------------------
+
+# icgiso_1 runs through one sequence of CLK phases, in Icarus and in
+# ngspice on the extracted netlist at tt. Each phase starts with its
+# CLK edge, its inputs or VPWR change change_ns later, and GCLK is read
+# at read_ns. The inputs start at the levels of start. VNB follows
+# VGND and VPB follows VPWR, as in the supply deck.
+namespace eval gate {
+    variable cell      axlift_icgiso_1
+    variable ports     {CLK GATE SLEEP VGND VNB VPB VPWR GCLK}
+    variable corner    tt_025C_1v80
+    variable phase_ns  10
+    variable change_ns 2
+    variable read_ns   8
+    variable edge_ns   0.1
+    variable ramp_ns   1
+    variable load_f    5e-15
+
+    # Largest time step of each run, the second five times smaller
+    variable steps {coarse 0.1n fine 0.02n}
+
+    variable start {GATE 1 SLEEP 0 VPWR 1 VGND 0}
+    variable phases {
+        open           0 {}
+        enabled        1 {}
+        gate_low       0 {GATE 0}
+        disabled       1 {}
+        gate_high      0 {GATE 1}
+        gate_in_pulse  1 {GATE 0}
+        gate_back      0 {GATE 1}
+        sleep_in_pulse 1 {SLEEP 1}
+        sleep_low      0 {}
+        asleep         1 {}
+        asleep_low     0 {}
+        wake_in_pulse  1 {SLEEP 0}
+        wake_low       0 {}
+        awake          1 {}
+        vpwr_off_low   0 {VPWR 0}
+        vpwr_off       1 {}
+        vpwr_back_low  0 {VPWR 1}
+        vpwr_back      1 {}
+        vgnd_high_low  0 {VGND 1}
+        vgnd_high      1 {}
+        vgnd_back_low  0 {VGND 0}
+        vgnd_back      1 {}
+    }
+}
+
+proc gate::labels {} {
+    variable phases
+    lmap {label clock changes} $phases {set label}
+}
+
+# Each signal's changes as {time_ns level ...}, from the start
+proc gate::waves {} {
+    variable start
+    variable phases
+    variable phase_ns
+    variable change_ns
+    set waves [dict create CLK {0 0}]
+    dict for {pin level} $start {
+        dict set waves $pin [list 0 $level]
+    }
+    set k 0
+    foreach {label clock changes} $phases {
+        set begin [expr {$k * $phase_ns}]
+        if {$clock != [lindex [dict get $waves CLK] end]} {
+            dict lappend waves CLK $begin $clock
+        }
+        dict for {pin level} $changes {
+            dict lappend waves $pin [expr {$begin + $change_ns}] $level
+        }
+        incr k
+    }
+    return $waves
+}
+
+# Times at which GCLK is read, by label
+proc gate::reads {} {
+    variable phase_ns
+    variable read_ns
+    set reads [dict create]
+    set k 0
+    foreach label [labels] {
+        dict set reads $label [expr {$k * $phase_ns + $read_ns}]
+        incr k
+    }
+    return $reads
+}
+
+# The Icarus bench of the sequence
+proc gate::bench {} {
+    variable cell
+    set lines [list "`timescale 1ns / 1ps" "`default_nettype none" "" "module icgiso_bench;" ""]
+    foreach pin {CLK GATE SLEEP VPWR VGND} {
+        lappend lines "    reg  $pin;"
+    }
+    lappend lines "    wire GCLK;" "" "`ifdef USE_POWER_PINS" \
+        "    $cell dut (.GCLK(GCLK), .CLK(CLK), .GATE(GATE), .SLEEP(SLEEP)," \
+        "        .VPWR(VPWR), .VGND(VGND), .VPB(VPWR), .VNB(VGND));" \
+        "`else" \
+        "    $cell dut (.GCLK(GCLK), .CLK(CLK), .GATE(GATE), .SLEEP(SLEEP));" \
+        "`endif" ""
+
+    # Events in time order, reads after changes at the same time
+    set events {}
+    dict for {pin wave} [waves] {
+        foreach {time level} $wave {
+            lappend events [list $time 0 "$pin = 1'b$level;"]
+        }
+    }
+    dict for {label time} [reads] {
+        lappend events [list $time 1 "\$display(\"$label GCLK=%b\", GCLK);"]
+    }
+    set events [lsort -real -index 0 [lsort -integer -index 1 $events]]
+    lappend lines "    initial begin"
+    set now 0
+    foreach event $events {
+        lassign $event time order statement
+        if {$time > $now} {
+            lappend lines "        #[expr {$time - $now}];"
+            set now $time
+        }
+        lappend lines "        $statement"
+    }
+    lappend lines "        \$finish;" "    end" "" "endmodule" "" "`default_nettype wire"
+    join $lines \n
+}
+
+# Runs the bench on the model in folder and returns {label level ...}
+proc gate::simulate {folder defines} {
+    variable cell
+    if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
+        error "iverilog or vvp is not on PATH"
+    }
+    set bench [file join $::scratch icgiso_bench[incr ::runCount].v]
+    char::ngspice::write_text $bench [bench]
+    set binary [file join $::scratch icgiso_bench$::runCount]
+    exec iverilog -gspecify {*}$defines -o $binary $bench [file join $folder $cell.v] 2>@1
+    set levels [dict create]
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[string trim $line] eq "" || [string match {*\$finish*} $line]} {
+            continue
+        }
+        if {![regexp {^(\w+) GCLK=([01xz])$} $line -> label level]} {
+            error "unparsed bench line '$line'"
+        }
+        dict set levels $label $level
+    }
+    if {[dict keys $levels] ne [labels]} {
+        error "the bench printed [join [dict keys $levels] {, }], not every phase in order"
+    }
+    return $levels
+}
+
+# The deck of the sequence, a run for each time step
+proc gate::deck {header netlist vdd} {
+    variable cell
+    variable edge_ns
+    variable ramp_ns
+    variable load_f
+    variable steps
+    variable phase_ns
+    set lines [list "* clock gate sequence of $cell" $header ".include \"$netlist\"" ""]
+    dict for {pin wave} [waves] {
+        set edge [expr {$pin in {VPWR VGND} ? $ramp_ns : $edge_ns}]
+        set last [expr {[lindex $wave 1] * $vdd}]
+        set points [list 0 $last]
+        foreach {time level} [lrange $wave 2 end] {
+            set volts [expr {$level * $vdd}]
+            lappend points ${time}n $last [format %gn [expr {$time + $edge}]] $volts
+            set last $volts
+        }
+        lappend lines "V[string tolower $pin] [string tolower $pin] 0 pwl([join $points])"
+    }
+    lappend lines "Xgate clk gate sleep vgnd vgnd vpwr vpwr gclk $cell" "Cload gclk 0 $load_f" ""
+
+    set end_ns [expr {[llength [labels]] * $phase_ns}]
+    lappend lines ".control" "option method=gear"
+    dict for {run step} $steps {
+        lappend lines "tran 0.01n ${end_ns}n 0 $step"
+        dict for {label time} [reads] {
+            foreach node {gclk vpwr vgnd} {
+                lappend lines "meas tran m_${node}_$label find v($node) at=${time}n" \
+                    "echo \"@ $run ${node}_$label \$&m_${node}_$label\""
+            }
+        }
+        lappend lines "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Returns {run {label {class gclk vpwr vgnd}}}, each class 0, 1 or undefined
+# as deck::class gives it for one reading
+proc gate::measure {} {
+    variable cell
+    variable ports
+    variable corner
+    variable steps
+    set limits [file join $::root signoff axlift.limits.toml]
+    set settings [char::corners::corner $limits $corner]
+    set vdd [dict get $settings vdd]
+    set header [format ".lib \"%s\" %s\n.temp %g" \
+        [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        [dict get $settings process] [dict get $settings temp]]
+    set netlist [file join $::root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist does not exist; run make views and signoff extract first"
+    }
+    set found [regexp -all -inline -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [char::ngspice::read_text $netlist]]
+    if {[llength $found] != 2 || [string trim [lindex $found 1]] ne $ports} {
+        error "$netlist does not hold .subckt $cell $ports"
+    }
+
+    set text [char::ngspice::run [file join $::scratch gate] sequence [deck $header $netlist $vdd]]
+    set names [concat {*}[lmap label [labels] {list gclk_$label vpwr_$label vgnd_$label}]]
+    set wanted [dict create]
+    foreach run [dict keys $steps] {
+        dict set wanted $run $names
+    }
+    set values [char::ngspice::values $text $wanted]
+
+    set result [dict create]
+    foreach run [dict keys $steps] {
+        foreach label [labels] {
+            set reading [lmap node {gclk vpwr vgnd} {dict get $values $run ${node}_$label}]
+            set class [deck::class [dict create 1 $reading 0 $reading] $vdd]
+            dict set result $run $label [list $class {*}$reading]
+        }
+    }
+    return $result
+}
+
+# A model must give x where the transistors are undefined, and their
+# level everywhere else. Returns the misses.
+proc gate::judge {measured levels} {
+    set misses {}
+    dict for {label result} $measured {
+        set class [lindex $result 0]
+        if {![dict exists $levels $label]} {
+            lappend misses "$label was not simulated"
+            continue
+        }
+        set level [dict get $levels $label]
+        set expected [expr {$class eq "undefined" ? "x" : $class}]
+        if {$level ne $expected} {
+            lappend misses "$label gives GCLK=$level where the transistors give $class"
+        }
+    }
+    return $misses
+}
+
+proc gate::transistors {} {
+    if {![info exists ::gateMeasured]} {
+        set ::gateMeasured [measure]
+    }
+    return $::gateMeasured
+}
+
+# Classes of one run as {label class ...}
+proc gate::classes {run} {
+    set classes {}
+    dict for {label result} [dict get [transistors] $run] {
+        lappend classes $label [lindex $result 0]
+    }
+    return $classes
+}
+
+# A copy of the committed icgiso_1 model with a patch applied
+proc gate::patched {patch} {
+    variable cell
+    set folder [file join $::scratch patched[incr ::runCount]]
+    file mkdir [file join $folder verilog]
+    file copy [file join $::root verilog $cell.v] [file join $folder verilog $cell.v]
+    exec patch -s -p1 -d $folder -i [file join $::faults $patch]
+    file join $folder verilog
+}
+
+test gate-bench-1 {the sequence has CLK alternate from low, a phase each} -body {
+    set clock [dict get [gate::waves] CLK]
+    list [llength [gate::labels]] [lrange $clock 0 5] [lrange $clock end-1 end]
+} -result {22 {0 0 10 1 20 0} {210 1}}
+
+test gate-bench-2 {changes land inside their phase, before its read} -body {
+    list [dict get [gate::waves] SLEEP] [dict get [gate::reads] sleep_in_pulse] [dict get [gate::waves] VPWR]
+} -result {{0 0 72 1 112 0} 78 {0 1 142 0 162 1}}
+
+test gate-judge-1 {a level where the transistors are undefined is a miss, and x where they hold one} -body {
+    gate::judge {vpwr_off {undefined 0.3 0.0} enabled {1 1.8 1.8} disabled {0 0.0 1.8}} \
+        {vpwr_off 0 enabled x disabled 0}
+} -result {{vpwr_off gives GCLK=0 where the transistors give undefined} {enabled gives GCLK=x where the transistors give 1}}
+
+test gate-judge-2 {a phase that Icarus did not print is a miss} -body {
+    gate::judge {enabled {1 1.8 1.8}} {}
+} -result {{enabled was not simulated}}
+
+test gate-1 {the transistors through the sequence} -body {
+    gate::classes coarse
+} -result {open 0 enabled 1 gate_low 0 disabled 0 gate_high 0 gate_in_pulse 1 gate_back 0 sleep_in_pulse 1 sleep_low 0 asleep 0 asleep_low 0 wake_in_pulse 0 wake_low 0 awake 1 vpwr_off_low undefined vpwr_off undefined vpwr_back_low 0 vpwr_back 1 vgnd_high_low undefined vgnd_high undefined vgnd_back_low 0 vgnd_back 1}
+
+test gate-2 {a five times smaller time step gives the same class in every phase} -body {
+    string equal [gate::classes coarse] [gate::classes fine]
+} -result 1
+
+test gate-3 {the power-pin model of icgiso_1 agrees with the transistors} -body {
+    gate::judge [dict get [gate::transistors] coarse] [gate::simulate [file join $root verilog] -DUSE_POWER_PINS]
+} -result {}
+
+test gate-4 {with power pins GCLK is x while VPWR is off and returns with the open latch} -body {
+    gate::simulate [file join $root verilog] -DUSE_POWER_PINS
+} -result {open 0 enabled 1 gate_low 0 disabled 0 gate_high 0 gate_in_pulse 1 gate_back 0 sleep_in_pulse 1 sleep_low 0 asleep 0 asleep_low 0 wake_in_pulse 0 wake_low 0 awake 1 vpwr_off_low x vpwr_off x vpwr_back_low 0 vpwr_back 1 vgnd_high_low x vgnd_high x vgnd_back_low 0 vgnd_back 1}
+
+test gate-5 {without power pins GCLK is CLK & E throughout} -body {
+    gate::simulate [file join $root verilog] {}
+} -result {open 0 enabled 1 gate_low 0 disabled 0 gate_high 0 gate_in_pulse 1 gate_back 0 sleep_in_pulse 1 sleep_low 0 asleep 0 asleep_low 0 wake_in_pulse 0 wake_low 0 awake 1 vpwr_off_low 0 vpwr_off 1 vpwr_back_low 0 vpwr_back 1 vgnd_high_low 0 vgnd_high 1 vgnd_back_low 0 vgnd_back 1}
+
+test gate-fault-1 {icgiso_1 whose SLEEP bypasses the latch is caught where SLEEP rises in a pulse} -body {
+    gate::judge [dict get [gate::transistors] coarse] \
+        [gate::simulate [gate::patched icgiso_1_model_sleep_cuts_pulse.patch] -DUSE_POWER_PINS]
+} -result {{sleep_in_pulse gives GCLK=0 where the transistors give 1}}
+
+# ------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------
 
@@ -733,6 +1057,44 @@ test models-bad-4 {an extracted netlist with other ports fails the deck} -setup 
 } -cleanup {
     set root $saved
 } -returnCodes error -match glob -result {*/axlift_lslh_1.spice does not hold .subckt axlift_lslh_1 A VDDL VGND VPWR X}
+
+test models-bad-5 {the clock-gate sequence without its extracted netlist fails} -setup {
+    set saved $root
+    set root [file join $scratch nogate]
+    file mkdir [file join $root signoff]
+    file copy [file join $saved signoff axlift.limits.toml] [file join $root signoff]
+} -body {
+    gate::measure
+} -cleanup {
+    set root $saved
+} -returnCodes error -match glob -result {*/build/extracted/axlift_icgiso_1.spice does not exist; run make views and signoff extract first}
+
+test models-bad-6 {an icgiso_1 netlist with its ports in another order fails} -setup {
+    set saved $root
+    set root [file join $scratch gateports]
+    file mkdir [file join $root signoff] [file join $root build extracted]
+    file copy [file join $saved signoff axlift.limits.toml] [file join $root signoff]
+    set channel [open [file join $root build extracted axlift_icgiso_1.spice] w]
+    puts $channel ".subckt axlift_icgiso_1 CLK GATE SLEEP VGND VNB VPB VPWR GCLK_N\n.ends"
+    close $channel
+} -body {
+    gate::measure
+} -cleanup {
+    set root $saved
+} -returnCodes error -match glob -result {*/axlift_icgiso_1.spice does not hold .subckt axlift_icgiso_1 CLK GATE SLEEP VGND VNB VPB VPWR GCLK}
+
+test models-bad-7 {a clock-gate bench that skips a phase fails} -body {
+    set folder [file join $scratch skipped]
+    file mkdir $folder
+    set channel [open [file join $root verilog axlift_icgiso_1.v] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder axlift_icgiso_1.v] w]
+    puts -nonewline $channel [string map {{endmodule} {initial #1 $display("early GCLK=0");
+endmodule}} $text]
+    close $channel
+    gate::simulate $folder {}
+} -returnCodes error -match glob -result {the bench printed early, open, enabled, *, vgnd_back, not every phase in order}
 
 file delete -force $scratch
 cleanupTests
