@@ -600,19 +600,19 @@ holds a blackbox module of every built cell for ``read_verilog -lib``, with the
 supply ports under USE_POWER_PINS as in the models. It is generated from the
 models' port lists by verilog/blackbox.tcl.
 
-Without USE_POWER_PINS each model gives X = A (lslh_1) or X = A & !SLEEP. With
-it, X is unknown while a supply that it depends on is off and no clamp holds
-it, as listed below. A supply counts as on at 1 and VGND at 0, and 0, z and x
-all count as off.
+Without USE_POWER_PINS each model gives X = A (lslh_1) or X = A & !SLEEP, and
+icgiso_1 gives GCLK = CLK & E. With it, the output is unknown while a supply
+that it depends on is off and no clamp holds it, as listed below. A supply
+counts as on at 1 and VGND at 0, and 0, z and x all count as off.
 
-==================================  ========  ===========  ===========
-Supplies and SLEEP                  lslh_1    iso0_1       lsiso_1
-==================================  ========  ===========  ===========
-VPWR, VGND and VDDL on              A         A & !SLEEP   A & !SLEEP
-VDDL off, SLEEP at 1                x         (no VDDL)    0
-VDDL off, SLEEP at 0 or unknown     x         (no VDDL)    x
-VPWR off or VGND not at 0           x         x            x
-==================================  ========  ===========  ===========
+==================================  ========  ===========  ===========  ===========
+Supplies and SLEEP                  lslh_1    iso0_1       lsiso_1      icgiso_1
+==================================  ========  ===========  ===========  ===========
+VPWR, VGND and VDDL on              A         A & !SLEEP   A & !SLEEP   CLK & E
+VDDL off, SLEEP at 1                x         (no VDDL)    0            (no VDDL)
+VDDL off, SLEEP at 0 or unknown     x         (no VDDL)    x            (no VDDL)
+VPWR off or VGND not at 0           x         x            x            x
+==================================  ========  ===========  ===========  ===========
 
 The values stand for ngspice runs on the extracted netlists at tt_025C_1v80.
 With VDDL off and A at 0 the DCVS pair of lslh_1, and of lsiso_1 with SLEEP at
@@ -632,6 +632,28 @@ supplied from VPWR. Q is x while VPWR is off, and stays x once VPWR returns
 until a CLK rise writes it. Its specify block holds the CLK to Q delay, a
 $setuphold for each edge of D and the minimum CLK pulse widths, from the
 middle entries of the tt Liberty.
+
+The model of axlift_icgiso_1 holds E in a latch that is open while CLK is low
+and takes GATE & !SLEEP, and gives GCLK = CLK & E. SLEEP enters ahead of the
+latch, as in the circuit, so a SLEEP rise while CLK is high leaves the GCLK
+pulse whole, and GCLK stays low from the next low phase. With CLK unknown the
+latch keeps its level only where GATE & !SLEEP gives the same level. With
+USE_POWER_PINS the latch loses its level while VPWR is off or VGND is not at
+0, and E stays x until CLK is low again with both supplies on. VPB and VNB
+are wells and are ignored. Its specify block holds the CLK to GCLK delay, a
+$setuphold for each edge of GATE and of SLEEP against the CLK rise and the
+minimum CLK pulse widths, from the middle entries of the tt Liberty.
+
+tests/models.test runs icgiso_1 through one sequence of 22 CLK phases of
+10 ns, in Icarus Verilog and in ngspice on the extracted netlist at
+tt_025C_1v80, and compares GCLK at the end of each phase. The sequence
+captures GATE at both levels, moves GATE and then SLEEP 2 ns after a CLK rise,
+turns VPWR off and raises VGND to VPWR, each for one low and one high phase,
+and brings them back while CLK is low. GCLK stays at 1.80 V through the high
+phase in which SLEEP rises, and at 0 V from the next low phase. With VPWR at
+0 V it sits between -0.07 V and -0.02 V, and with VGND at VPWR between 1.36 V
+and 1.53 V, where the model gives x. These figures come from the run at commit
+9b912a1, and a run at a five times smaller time step gives the same levels.
 
 6.4 Flip-flop constraints
 -------------------------
