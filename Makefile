@@ -156,7 +156,6 @@ $(BLACKBOX): $(CHAR_CELLS:%=verilog/%.v) verilog/blackbox.tcl
 # fresh one, and the rebuilt check compares the two.  icgiso_1 joins
 # the lanes once it has Liberty, which the flow times it with.
 BLOCK       := build/block/axlift_routed
-BLOCK_CELLS := $(filter-out axlift_icgiso_1,$(CELLS))
 ROUTE       := flow/route
 ROUTE_CODE  := $(ROUTE)/route.tcl $(ROUTE)/vddl.tcl $(ROUTE)/stack.tcl $(ROUTE)/stages.tcl $(ROUTE)/block.sdc
 KIT_GDS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
@@ -165,8 +164,8 @@ OPENROAD    := BLOCK_DIR=build/block openroad -exit
 
 block: $(BLOCK).gds build/block/timing.rpt
 
-$(BLOCK).v: $(ROUTE)/lanes.txt $(ROUTE)/netlist.tcl $(BLOCK_CELLS:%=lef/%.lef)
-	tclsh $(ROUTE)/netlist.tcl -out $@ $(BLOCK_CELLS)
+$(BLOCK).v: $(ROUTE)/lanes.txt $(ROUTE)/netlist.tcl $(CELLS:%=lef/%.lef)
+	tclsh $(ROUTE)/netlist.tcl -out $@ $(CELLS)
 
 $(BLOCK).odb: $(BLOCK).v $(ROUTE_CODE) $(CELLS:%=lef/%.lef) lib/axlift__tt_025C_1v80.lib
 	@rm -f $(BLOCK).def $@

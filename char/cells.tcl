@@ -6,7 +6,7 @@ namespace eval char {
     variable cells [dict create]
 
     # Cells that the Liberty holds, in its order
-    variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1}
+    variable library {axlift_lslh_1 axlift_iso0_1 axlift_lsiso_1 axlift_lsdff_1 axlift_icgiso_1}
 }
 
 proc char::cell {name body} {

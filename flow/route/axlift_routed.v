@@ -1,5 +1,5 @@
 // axlift_routed.v: written by flow/route/netlist.tcl from lanes.txt
-module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shift2, q_shift2, d_clamp0, q_clamp0, d_clamp1, q_clamp1, d_clamp2, q_clamp2, d_capture, q_capture);
+module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shift2, q_shift2, d_clamp0, q_clamp0, d_clamp1, q_clamp1, d_clamp2, q_clamp2, d_capture, q_capture, d_gate0, d_gate1);
   input  clk;
   input  sleep;
   input  d_shift0;
@@ -9,6 +9,8 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   input  d_clamp1;
   input  d_clamp2;
   input  d_capture;
+  input  d_gate0;
+  input  d_gate1;
   output q_shift0;
   output q_shift1;
   output q_shift2;
@@ -36,6 +38,8 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   wire   capture_n1;
   wire   capture_n2;
   wire   capture_q;
+  wire   gate0_n1;
+  wire   gate1_n1;
 
   // Registered sleep, for every SLEEP pin
   sky130_fd_sc_hd__dfxtp_1 sleep_reg (.CLK(clk), .D(sleep), .Q(sleep_q));
@@ -69,14 +73,22 @@ module axlift_routed (clk, sleep, d_shift0, q_shift0, d_shift1, q_shift1, d_shif
   sky130_fd_sc_hd__dfxtp_1 clamp1_reg (.CLK(clk), .D(clamp1_n1), .Q(clamp1_q));
   sky130_fd_sc_hd__buf_2 clamp1_buf (.A(clamp1_q), .X(q_clamp1));
 
-  // Lane clamp2
+  // Lane clamp2, clocked by lane gate1
   axlift_lsiso_1 clamp2_1 (.A(d_clamp2), .SLEEP(sleep_b), .X(clamp2_n1));
-  sky130_fd_sc_hd__dfxtp_1 clamp2_reg (.CLK(clk), .D(clamp2_n1), .Q(clamp2_q));
+  sky130_fd_sc_hd__dfxtp_1 clamp2_reg (.CLK(gate1_n1), .D(clamp2_n1), .Q(clamp2_q));
   sky130_fd_sc_hd__buf_2 clamp2_buf (.A(clamp2_q), .X(q_clamp2));
 
-  // Lane capture
-  axlift_lsdff_1 capture_1 (.D(d_capture), .CLK(clk), .Q(capture_n1));
-  axlift_lsdff_1 capture_2 (.D(capture_n1), .CLK(clk), .Q(capture_n2));
-  sky130_fd_sc_hd__dfxtp_1 capture_reg (.CLK(clk), .D(capture_n2), .Q(capture_q));
+  // Lane capture, clocked by lane gate0
+  axlift_lsdff_1 capture_1 (.D(d_capture), .CLK(gate0_n1), .Q(capture_n1));
+  axlift_lsdff_1 capture_2 (.D(capture_n1), .CLK(gate0_n1), .Q(capture_n2));
+  sky130_fd_sc_hd__dfxtp_1 capture_reg (.CLK(gate0_n1), .D(capture_n2), .Q(capture_q));
   sky130_fd_sc_hd__buf_2 capture_buf (.A(capture_q), .X(q_capture));
+
+  // Lane gate0
+  axlift_icgiso_1 gate0_1 (.GATE(d_gate0), .SLEEP(sleep_b), .CLK(clk), .GCLK(gate0_n1));
+  // its output clocks lane capture
+
+  // Lane gate1
+  axlift_icgiso_1 gate1_1 (.GATE(d_gate1), .SLEEP(sleep_b), .CLK(clk), .GCLK(gate1_n1));
+  // its output clocks lane clamp2
 endmodule
