@@ -189,10 +189,14 @@ cell's GDS with the kit's layer colours.
 
 Every built row cell is placed and routed by OpenROAD among kit cells in a
 small block, which the sign-off's routed check takes through DRC and LVS. The
-block has seven lanes. Six take an island input through one or two row cells
-into a sky130_fd_sc_hd__dfxtp_1 and out through a sky130_fd_sc_hd__buf_2, the
-seventh passes it through two axlift_lsdff_1 in turn, and a further register
-drives every SLEEP pin through a buffer. Its figures are listed below.
+block has nine lanes, listed in flow/route/lanes.txt. Six take an island input
+through one or two row cells into a sky130_fd_sc_hd__dfxtp_1 and out through a
+sky130_fd_sc_hd__buf_2, the seventh passes it through two axlift_lsdff_1 in
+turn, and two more each hold one axlift_icgiso_1 whose GATE takes an input
+port. As in the crossing, the GCLK of the first clocks both axlift_lsdff_1 and
+their end register, and that of the second the end register of a lane of
+axlift_lsiso_1. A further register drives every SLEEP pin through a buffer.
+Its figures, from ``make block`` at commit 10dd43f, are listed below.
 
 ==================  ============================================================
 Item                Value
@@ -200,11 +204,11 @@ Item                Value
 die                 50.60 um x 32.64 um
 core                39.56 um x 21.76 um, eight unithd and four unithddbl rows
 row cells           3 axlift_lslh_1, 3 axlift_iso0_1, 3 axlift_lsiso_1,
-                    2 axlift_lsdff_1
-kit cells           8 dfxtp_1, 8 buf_2, 3 clkbuf_4 and 1 clkinv_1 of the
-                    clock tree, 10 tapvpwrvgnd_1, 59 fillers
-utilisation         63 % of the core (539 um2), fillers excluded
-island cells        on four double rows, 4 stacked pairs, 3 flipped,
+                    2 axlift_lsdff_1, 2 axlift_icgiso_1
+kit cells           8 dfxtp_1, 8 buf_2, 15 clkbuf_4 of the clock trees,
+                    10 tapvpwrvgnd_1, 52 fillers
+utilisation         77 % of the core (666 um2), fillers excluded
+island cells        on three double rows, 2 stacked pairs, 2 flipped,
                     7 beside a kit cell
 routing             met1 to met4, no violation after detailed routing
 ==================  ============================================================
@@ -229,13 +233,21 @@ ss_n40C_1v60 with VDDL at 1.00 V, room to spare. The slacks are listed below.
 =============  ==========  =============  ============  ====================================
 Corner         RC rules    Setup slack    Hold slack    Worst path through a row cell
 =============  ==========  =============  ============  ====================================
-tt_025C_1v80   nom         6.58 ns        0.56 ns       d_clamp0, lsiso_1 A to X, register D
-ss_n40C_1v60   max         3.96 ns        1.21 ns       d_clamp0, lsiso_1 A to X, register D
+tt_025C_1v80   nom         6.90 ns        0.21 ns       d_clamp0, lsiso_1 A to X, register D
+ss_n40C_1v60   max         4.59 ns        0.30 ns       d_clamp0, lsiso_1 A to X, register D
 =============  ==========  =============  ============  ====================================
 
-On that path at ss_n40C_1v60, OpenSTA gives the lsiso_1 arc 4.124 ns, and the
+In the block as it stood before the clock gates joined it (commit 2317604),
+on that path at ss_n40C_1v60, OpenSTA gave the lsiso_1 arc 4.124 ns, and the
 Liberty table, interpolated linearly in slew and load at the path's 0.10 ns
-input slew and 3.4 fF load, gives 4.124 ns (tests/route.test, timing-lib).
+input slew and 3.4 fF load, gave 4.124 ns (tests/route.test, timing-lib).
+
+OpenSTA reads the clock-gating form of icgiso_1: it reports each GATE pin as
+a clock gating-check end point, with the Liberty's setup and hold against the
+gate's CLK, and times the GCLK net as the clock of the flops behind it (0.67 ns
+of propagated clock at the CLK pins of the two lsdff_1 at tt). The clock tree
+builder buffered the GCLK net with three sinks and left the one with a single
+sink as it was.
 
 5. Measured figures
 ===================
@@ -539,6 +551,95 @@ minimum pulse widths. It wins on energy, by 11 % to 15 % with D still and by
 25 % to 26 % with D toggling, and it takes D from the island at VDDL without a
 shifter in front, which dfxtp_1 would need.
 
+5.5 axlift_icgiso_1
+-------------------
+
+The cell is 16 single-height sites wide, 20.02 um2 against a goal of
+20.1 um2. Its circuit and devices are described in the design review,
+section "Device sizes of axlift_icgiso_1". Its ports are CLK, GATE, SLEEP,
+VGND, VNB, VPB, VPWR and GCLK, all at VPWR, in the kit's names.
+
+**Runt pulses.** The row icgiso_1_runt steps each edge of GATE and of SLEEP
+across the CLK rise in 10 ps steps, over twice the setup and hold window that
+the corner's Liberty states at each of its 3 x 3 grid points, with CLK high
+for the Liberty's minimum width, its ramp and 0.5 ns. An edge passes where
+GCLK stays above 90 % of VPWR for at least the minimum CLK high width, or
+below 10 % of VPWR throughout (benches/icg_runt.tcl). From ``signoff sim
+signoff/axlift.toml icgiso_1_runt`` at commit c232f4f with the Liberty of
+commit 10dd43f, 666 edges a corner:
+
+=====================  =====
+Corner                 Runts
+=====================  =====
+tt_025C_1v80           0
+ss_100C_1v60           2
+ss_n40C_1v60           0
+tt_025C_1v80_vddl1v80  0
+ss_100C_1v60_vddl1v80  2
+ss_n40C_1v60_vddl1v80  0
+=====================  =====
+
+The row is not met, and stands in the open list. At ss_100C_1v60 a GATE rise
+of 1.5 ns slew whose middle lies 647 ps before a 0.01 ns CLK rise left GCLK
+above 90 % for 70 ps, and a SLEEP fall of 0.5 ns slew 628 ps before it for
+30 ps, against a minimum CLK high width of 118 ps. Both edges lie inside the
+setup window, where the latch has not settled when CLK rises, so GCLK rises
+late and its pulse is cut short by the fall of a minimum-width CLK pulse. The
+pulses reach full height; no edge left GCLK between 10 % and 90 % of VPWR.
+
+**Clock-driver charge.** compare/clock_charge.tcl drives GCLK with eight CLK
+pins of axlift_lsdff_1 at their tt Liberty capacitance plus 10 fF of wiring,
+46.08 fF, from a 10 ns CLK with GATE high, and reads the charge drawn from
+VPWR in one cycle with and without the load. The load's share is that charge
+less the unloaded one, and is compared with C times VPWR. The cell's own
+charge is the unloaded figure. A unit test drives a capacitor through a
+switch stand-in and finds C times V within 1 %. From ``tclsh
+compare/clock_charge.tcl CELL CORNER`` at commit 1895c30, in fC:
+
+=================  ==============  ==============  ==============  ==============
+Figure             icgiso_1, tt    dlclkp_1, tt    icgiso_1,       dlclkp_1,
+                                                   ss_n40C_1v60    ss_n40C_1v60
+=================  ==============  ==============  ==============  ==============
+Charge a cycle     100.42          110.53          89.07           97.85
+Own charge         16.59           26.51           14.77           23.38
+Load's share       83.83           84.02           74.30           74.47
+C times V          82.95           82.95           73.73           73.73
+=================  ==============  ==============  ==============  ==============
+
+The load's share is 0.8 % to 1.3 % above C times V. The loaded edges are
+slower, so the output stage conducts across for longer; that share of the
+charge was not separated.
+
+**Against the kit.** The table below sets icgiso_1 beside the kit's
+sky130_fd_sc_hd__dlclkp_1, extracted from its GDS by ``signoff extract``, on
+the same benches at commit 10dd43f: the characteriser (``tclsh char/char.tcl
+CELL CORNER``) for timing and pin capacitance, with CLK to GCLK read at a CLK
+slew of 0.122 ns and 8.98 fF on GCLK and setup and hold at CLK and GATE
+slews of 0.5 ns, and the swept AC bench for the CLK capacitance. dlclkp_1 has
+no SLEEP.
+
+======================  ==============  ==============  ==============  ==============
+Figure                  icgiso_1, tt    dlclkp_1, tt    icgiso_1,       dlclkp_1,
+                                                        ss_n40C_1v60    ss_n40C_1v60
+======================  ==============  ==============  ==============  ==============
+Area, um2               20.02           17.52           20.02           17.52
+CLK capacitance, fF     6.17            4.65            5.97            4.38
+CLK, swept AC, fF       6.08            4.73            5.97            4.45
+GATE capacitance, fF    1.90            1.87            1.73            1.72
+CLK to GCLK, ps, r / f  181 / 237       193 / 185       309 / 382       327 / 302
+GATE setup, ps, r / f   240 / 497       150 / 258       353 / 809       198 / 449
+GATE hold, ps, r / f    -168 / -485     -108 / -198     -216 / -791     -156 / -359
+Clock-driver own        16.6            26.5            14.8            23.4
+charge, fC
+======================  ==============  ==============  ==============  ==============
+
+icgiso_1 loses to dlclkp_1 in area (14 %), CLK capacitance (31 % to 36 %),
+CLK to GCLK fall (28 % slower at tt) and GATE setup, which is 90 ps to 360 ps
+longer, most for a falling GATE. The falling-GATE figures of both cells are
+stricter than the kit's Liberty (section 6.5). It wins on the
+clock driver's own charge, 37 % less at both corners, and on CLK to GCLK rise
+by 6 % to 7 %, and it adds SLEEP, which dlclkp_1 has not.
+
 6. Liberty and Verilog
 ======================
 
@@ -806,38 +907,43 @@ run at commit 23e55ff on the layout of commit 6e707c4.
 6.6 Clock-pin capacitance
 -------------------------
 
-The CLK capacitance of lsdff_1 in the Liberty is checked by a second
-measurement, the small-signal bench benches/clock_cap.tcl, which takes the
-cells to sweep on its command line; icgiso_1 joins it when that cell is
-built. It holds D of lsdff_1 at 0 (and would hold GATE and SLEEP of icgiso_1
-at VPWR and 0), steps the DC bias of CLK from 0 V to VPWR in 20 mV steps, and
-at each step reads imag(I) / (2 pi f V) at 1 kHz. The figure is the mean over
-the bias range, taken by the trapezoidal rule. The Liberty value is the mean
-of rise_capacitance and fall_capacitance, or capacitance where the pin states
-neither, and the spec row clock_cap_error allows 10 % between the two. The
-bench fails if the same sweep at 100 Hz differs by more than 0.5 %, because
-the pin was then swept above its low-frequency limit. At 10 kHz lsdff_1 failed
-that test at ss_n40C_1v60 (4.4238 fF against 4.4466 fF at 1 kHz); its mean
-there is flat from 1 Hz to 100 Hz (4.4394 fF) and 4.4379 fF at 1 kHz.
+The CLK capacitance of lsdff_1 and icgiso_1 in the Liberty is checked by a
+second measurement, the small-signal bench benches/clock_cap.tcl, which takes
+the cells to sweep on its command line. It holds D of lsdff_1 at 0 and GATE
+and SLEEP of icgiso_1 at VPWR and 0, steps the DC bias of CLK from 0 V to VPWR
+in 20 mV steps, and at each step reads imag(I) / (2 pi f V) at 1 kHz. The
+figure is the mean over the bias range, taken by the trapezoidal rule. The
+Liberty value is the mean of rise_capacitance and fall_capacitance, or
+capacitance where the pin states neither, and the spec row clock_cap_error
+allows 10 % between the two. The bench fails if the same sweep at 100 Hz
+differs by more than 0.5 %, because the pin was then swept above its
+low-frequency limit. At 10 kHz lsdff_1 failed that test at ss_n40C_1v60
+(4.4238 fF against 4.4466 fF at 1 kHz); its mean there is flat from 1 Hz to
+100 Hz (4.4394 fF) and 4.4379 fF at 1 kHz.
 
-The row on the extracted lsdff_1, from ``signoff sim signoff/axlift.toml
-clock_cap`` at commit 9645611, in fF:
+The row on the extracted cells, from ``signoff sim signoff/axlift.toml
+clock_cap`` at commit c232f4f with the Liberty of commit 10dd43f, in fF:
 
-=====================  ======  =======  =====
-Corner                 Swept   Liberty  Error
-=====================  ======  =======  =====
-tt_025C_1v80           4.181   4.511    7.3 %
-ss_100C_1v60           4.663   4.463    4.5 %
-ss_n40C_1v60           4.447   4.316    3.0 %
-tt_025C_1v80_vddl1v80  4.522   4.698    3.7 %
-ss_100C_1v60_vddl1v80  4.305   4.626    6.9 %
-ss_n40C_1v60_vddl1v80  4.632   4.487    3.2 %
-=====================  ======  =======  =====
+=====================  =======  =======  =======  ========  ========  ========
+Corner                 lsdff_1  lsdff_1  lsdff_1  icgiso_1  icgiso_1  icgiso_1
+                       swept    Liberty  error    swept     Liberty   error
+=====================  =======  =======  =======  ========  ========  ========
+tt_025C_1v80           4.181    4.511    7.3 %    6.079     6.175     1.5 %
+ss_100C_1v60           4.663    4.463    4.5 %    5.940     6.063     2.0 %
+ss_n40C_1v60           4.447    4.316    3.0 %    5.969     5.968     0.0 %
+tt_025C_1v80_vddl1v80  4.522    4.698    3.7 %    6.079     6.175     1.5 %
+ss_100C_1v60_vddl1v80  4.237    4.626    8.4 %    5.940     6.063     2.0 %
+ss_n40C_1v60_vddl1v80  4.632    4.487    3.2 %    5.969     5.968     0.0 %
+=====================  =======  =======  =======  ========  ========  ========
 
-The row is met at every corner. The Liberty of lsdff_1 is the charge over the
-whole window of each characterised edge, and the bench matches that window
-(see below), so the remaining 3 % to 7 % is the charge of the master's
-regeneration and of the slave's feedback, which a slow sweep cannot see.
+The row is met at every corner. The Liberty of each cell is the charge over
+the whole window of each characterised edge, and the bench matches that
+window (see below). The rest of the gap is most likely charge that only a
+transient sees, such as the regeneration of lsdff_1's master; it was not
+separated. lsdff_1 at ss_100C_1v60_vddl1v80 read 4.305 fF when swept alone
+(commit 9645611) and 4.237 fF beside icgiso_1 in the same deck. Each bias
+point finds its operating point afresh, and a latch of lsdff_1 can settle
+either way; the deck's other cell changes the path of that search.
 
 One bias point is not enough, because the first clock inverter has a Miller
 peak at its trip point. The table below gives the bench on the kit's

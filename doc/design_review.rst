@@ -104,7 +104,14 @@ tells whether each covering test exists yet.
        states setup and hold on GATE and SLEEP.
      - Arcs of those constraints. Crossing bench stepping SLEEP and VALID
        across the CLK rise, with Q[7:0] all old or all new.
-     - not yet
+     - Partly. icgiso_1 states setup and hold of GATE and SLEEP at six
+       corners, and arcs passes them. The row icgiso_1_runt steps GATE and
+       SLEEP across the CLK rise in 10 ps steps with a minimum-width CLK
+       pulse: no edge left GCLK between the rails, but at ss_100C_1v60 and
+       its vddl1v80 twin two edges inside the setup window gave full-height
+       pulses of 70 ps and 30 ps against the 118 ps minimum width, and the
+       row stands in the open list. The crossing bench waits for the
+       crossing.
    * - R7
      - An AC bench at one bias point disagrees with charge over swing.
      - The CLK pin of dfxtp_1 reads 1.23, 4.1, 1.43 and 1.02 fF at 0, 0.80,
@@ -124,7 +131,16 @@ tells whether each covering test exists yet.
      - Loaded less unloaded charge is compared with C times V, and the
        driver's own charge is reported apart.
      - Bench on dlclkp_1 at 26 fF and 200 fF as fixtures.
-     - not yet
+     - Built for one load. compare/clock_charge.tcl reads loaded less
+       unloaded charge against C times V and the driver's own charge
+       apart; on the kit's shipped dlclkp_1 netlist at 26 fF and tt it gave
+       62.11 fC (tests/icg_benches.test). On the netlist extracted from the
+       kit's layout, dlclkp_1 draws 74.3 fC there (``tclsh
+       compare/clock_charge.tcl sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 26``
+       at commit 10dd43f), so the figure depends on
+       which netlist stands for the kit. At 46.08 fF, icgiso_1's own charge
+       is 16.6 fC against dlclkp_1's 26.5 fC (datasheet, section 5.5). The
+       200 fF point was not run.
    * - R9
      - CI time and memory do not close on two cores.
      - Parallel work runs four times slower on 2 cores. With a 7 by 7 grid,
