@@ -139,8 +139,11 @@ tells whether each covering test exists yet.
        compare/clock_charge.tcl sky130_fd_sc_hd__dlclkp_1 tt_025C_1v80 26``
        at commit 10dd43f), so the figure depends on
        which netlist stands for the kit. At 46.08 fF, icgiso_1's own charge
-       is 16.6 fC against dlclkp_1's 26.5 fC (datasheet, section 5.5). The
-       200 fF point was not run.
+       is 16.6 fC against dlclkp_1's 26.5 fC (datasheet, section 5.5). At
+       200 fF the extracted dlclkp_1 drew 381.6 fC against 360.0 fC of C
+       times V (6 %), and its loaded less unloaded charge came out 1.4 %
+       under C times V; why it falls short there was not traced (the same
+       command with 200, at commit 0a6e739).
    * - R9
      - CI time and memory do not close on two cores.
      - Parallel work runs four times slower on 2 cores. With a 7 by 7 grid,
