@@ -868,9 +868,16 @@ proc char::flop::leak_run {entry corner run} {
         lappend lines [load_line $copy $::char::flop::load]
     }
     lappend lines "tran [char::number [ns 0.1]] [char::number $stop] 0 [char::number $leak_step]"
+    lassign [leak_measures $entry $corner [llength $states] $output $last] measures names
+    list [concat $lines $measures] $names
+}
 
+# Measures of a leakage run: each supply's current and the output's
+# level of the first count copies, at last. Returns {lines names}.
+proc char::flop::leak_measures {entry corner count output last} {
+    set lines {}
     set names {}
-    for {set copy 1} {$copy <= [llength $states]} {incr copy} {
+    for {set copy 1} {$copy <= $count} {incr copy} {
         foreach port [powered $entry $corner] {
             set source [supply_source $port $copy]
             lappend lines "meas tran a_$source find i($source) at=$last"

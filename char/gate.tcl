@@ -643,18 +643,8 @@ proc char::gate::leak_run {entry corner run} {
         lappend lines [char::flop::load_line $copy $::char::flop::load]
     }
     lappend lines "tran [char::number [char::flop::ns 0.1]] [char::number $stop] 0 [char::number $::char::flop::leak_step]"
-
-    set names {}
-    for {set copy 1} {$copy <= [llength $states]} {incr copy} {
-        foreach port [char::flop::powered $entry $corner] {
-            set source [char::flop::supply_source $port $copy]
-            lappend lines "meas tran a_$source find i($source) at=$last"
-            lappend names a_$source
-        }
-        lappend lines "meas tran level_$copy find v([char::flop::net $output $copy]) at=$last"
-        lappend names level_$copy
-    }
-    list $lines $names
+    lassign [char::flop::leak_measures $entry $corner [llength $states] $output $last] measures names
+    list [concat $lines $measures] $names
 }
 
 # ------------------------------------------------------------------
