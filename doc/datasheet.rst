@@ -473,8 +473,9 @@ Q      output     VPWR    the captured level of D
 =====  =========  ======  ===========================================
 
 The rows of the specification are given below for each corner, from
-``signoff sim signoff/axlift.toml BENCH`` at commit 97f5734 on the extracted
-netlist. The lowest capturing VDDL is the lowest VDDL, in 10 mV steps with a
+``signoff sim signoff/axlift.toml BENCH`` on the extracted netlist, at commit
+97f5734, except for the capacitance error, which comes from the clock_cap
+run at commit 9645611 with lsdff_1 swept alone (section 6.6). The lowest capturing VDDL is the lowest VDDL, in 10 mV steps with a
 time step of at most 50 ps, at which Q captures both levels of D at a CLK rise
 5 ns after D settles. It is searched at the three corners with VDDL at its
 floor. The current is the largest VPWR current with CLK held low and D
