@@ -116,10 +116,11 @@ proc char::flop::ns {value} {
 # Plan
 # ------------------------------------------------------------------
 
-# Every run of the session, in order: a table run for each slew with
-# one load on each copy, the reference delays, the four constraints,
-# the pulse widths and leakage
-proc char::flop::plan {name entry corner slews loads} {
+# The table runs of a sequential cell, one for each slew with every load
+# on its own copy, after the slews and loads are checked. The run at the
+# capacitance point also measures the pin charges. Shared by the clock
+# gate's plan.
+proc char::flop::table_runs {name slews loads} {
     variable copies
     foreach slew $slews {
         char::within_index "input slew" $slew $::char::slews ns
@@ -143,6 +144,14 @@ proc char::flop::plan {name entry corner slews loads} {
         lappend runs [dict create kind table i $i slew $slew loads $loads \
             charge [expr {$slew == [lindex $::char::capacitance_point 0]}]]
     }
+    return $runs
+}
+
+# Every run of the session, in order: a table run for each slew with
+# one load on each copy, the reference delays, the four constraints,
+# the pulse widths and leakage
+proc char::flop::plan {name entry corner slews loads} {
+    set runs [table_runs $name $slews $loads]
     lappend runs [dict create kind reference]
     foreach check {setup hold} {
         foreach edge {rise fall} {

@@ -180,28 +180,7 @@ proc char::gate::phase_points {entry pin start phases ramp high stop} {
 # pulse widths and the leakage runs, at most one state a copy
 proc char::gate::plan {name entry corner slews loads} {
     set copies $::char::flop::copies
-    foreach slew $slews {
-        char::within_index "input slew" $slew $::char::slews ns
-    }
-    foreach load $loads {
-        char::within_index "load" $load $::char::loads pF
-    }
-    if {$slews eq {} || $loads eq {}} {
-        error "$name: no slew or no load to run"
-    }
-    if {[llength $loads] > $copies} {
-        error "$name: [llength $loads] loads are more than the $copies copies of the deck"
-    }
-    if {[lsearch -exact -real $slews [lindex $::char::capacitance_point 0]] < 0} {
-        error "$name: no run measures the pin capacitances: the slews must hold [lindex $::char::capacitance_point 0] ns"
-    }
-
-    set runs {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        set slew [lindex $slews $i]
-        lappend runs [dict create kind table i $i slew $slew loads $loads \
-            charge [expr {$slew == [lindex $::char::capacitance_point 0]}]]
-    }
+    set runs [char::flop::table_runs $name $slews $loads]
     lappend runs [dict create kind reference]
     foreach pin [controls $entry] {
         foreach check {setup hold} {
