@@ -245,7 +245,8 @@ input slew and 3.4 fF load, gave 4.124 ns (tests/route.test, timing-lib).
 OpenSTA reads the clock-gating form of icgiso_1: it reports each GATE pin as
 a clock gating-check end point, with the Liberty's setup and hold against the
 gate's CLK, and times the GCLK net as the clock of the flops behind it (0.67 ns
-of propagated clock at the CLK pins of the two lsdff_1 at tt). The clock tree
+of propagated clock at the CLK pin of the first lsdff_1 at tt, read with
+report_checks on the routed block at commit 10dd43f). The clock tree
 builder buffered the GCLK net with three sinks and left the one with a single
 sink as it was.
 
