@@ -21,6 +21,12 @@ namespace eval char::gate {
     # a low one
     variable high_changes {5.0 6.5}
     variable low_changes  {2.0 4.5}
+
+    # Table runs take the tolerances of a combinational cell's tables.
+    # At the flip-flop's trtol of 3 the solver left so few points on a
+    # GCLK edge of 40 ps to 70 ps, behind a CLK ramp of up to 2.5 ns,
+    # that its transition read up to 3.6 ps long.
+    variable table_options $::char::options
 }
 
 # ------------------------------------------------------------------
@@ -291,7 +297,7 @@ proc char::gate::metered {entry corner run} {
 # A table run drives every used copy through the phases at the run's
 # slew, and copy k carries load k
 proc char::gate::table_run {entry corner run} {
-    set options $::char::flop::options
+    variable table_options
     set thresholds $::char::thresholds
     lassign [phases $entry] start phases
     set ramp [char::flop::ns [char::ramp [dict get $run slew]]]
@@ -300,7 +306,7 @@ proc char::gate::table_run {entry corner run} {
     set output [output $entry]
     set swing [char::high_level $entry $corner $output]
 
-    set lines [list "option [lrange $options 1 end]"]
+    set lines [list "option $table_options"]
     for {set copy 1} {$copy <= $::char::flop::copies} {incr copy} {
         if {$copy > $used} {
             lappend lines {*}[char::flop::still $entry $copy $stop]
