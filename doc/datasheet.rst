@@ -589,6 +589,26 @@ setup window, where the latch has not settled when CLK rises, so GCLK rises
 late and its pulse is cut short by the fall of a minimum-width CLK pulse. The
 pulses reach full height; no edge left GCLK between 10 % and 90 % of VPWR.
 
+**GCLK transitions.** The row icgiso_1_transition drives CLK with straight
+ramps of 0.65 ns and 1.5 ns slew into 0.5 fF and 1.3 fF on GCLK, with GATE at
+VPWR and SLEEP at 0, and re-simulates the rise and fall transitions of GCLK at
+a largest step of 1 ps (benches/icg_transition.tcl). Each must lie within 5 %
+or 2 ps of the Liberty, whichever is wider. The corners named _vddl1v80 carry
+the same tables and are not run. A step of 0.2 ps moves the rise at
+ss_n40C_1v60, 1.5 ns into 0.5 fF, by 0.03 ps, and an RC stand-in gives
+R C ln 4 within 0.5 % (tests/icg_transition.test). The largest gaps from
+``signoff sim signoff/axlift.toml icgiso_1_transition`` at commit 3277b58 are
+listed below. At every entry the Liberty is the longer.
+
+=============  =============  =============
+Corner         Rise, % of     Fall, % of
+               the Liberty    the Liberty
+=============  =============  =============
+tt_025C_1v80   0.9            0.3
+ss_100C_1v60   1.3            0.4
+ss_n40C_1v60   0.8            0.6
+=============  =============  =============
+
 **Clock-driver charge.** compare/clock_charge.tcl drives GCLK with eight CLK
 pins of axlift_lsdff_1 at their tt Liberty capacitance plus 10 fF of wiring,
 46.08 fF, from a 10 ns CLK with GATE high, and reads the charge drawn from
@@ -614,11 +634,11 @@ charge was not separated.
 
 **Against the kit.** The table below sets icgiso_1 beside the kit's
 sky130_fd_sc_hd__dlclkp_1, extracted from its GDS by ``signoff extract``, on
-the same benches at commit 10dd43f: the characteriser (``tclsh char/char.tcl
-CELL CORNER``) for timing and pin capacitance, with CLK to GCLK read at a CLK
-slew of 0.122 ns and 8.98 fF on GCLK and setup and hold at CLK and GATE
-slews of 0.5 ns, and the swept AC bench for the CLK capacitance. dlclkp_1 has
-no SLEEP.
+the same benches: the characteriser (``tclsh char/char.tcl CELL CORNER`` at
+commit 3277b58) for timing and pin capacitance, with CLK to GCLK read at a
+CLK slew of 0.122 ns and 8.98 fF on GCLK and setup and hold at CLK and GATE
+slews of 0.5 ns, and the swept AC bench (commit 10dd43f) for the CLK
+capacitance. dlclkp_1 has no SLEEP.
 
 ======================  ==============  ==============  ==============  ==============
 Figure                  icgiso_1, tt    dlclkp_1, tt    icgiso_1,       dlclkp_1,
@@ -628,7 +648,7 @@ Area, um2               20.02           17.52           20.02           17.52
 CLK capacitance, fF     6.17            4.65            5.97            4.38
 CLK, swept AC, fF       6.08            4.73            5.97            4.45
 GATE capacitance, fF    1.90            1.87            1.73            1.72
-CLK to GCLK, ps, r / f  181 / 237       193 / 185       309 / 382       327 / 302
+CLK to GCLK, ps, r / f  181 / 238       193 / 185       308 / 383       326 / 303
 GATE setup, ps, r / f   240 / 497       150 / 258       353 / 809       198 / 449
 GATE hold, ps, r / f    -168 / -485     -108 / -198     -216 / -791     -156 / -359
 Clock-driver own        16.6            26.5            14.8            23.4
@@ -640,7 +660,7 @@ CLK to GCLK fall (28 % slower at tt) and GATE setup, which is 90 ps to 360 ps
 longer, most for a falling GATE. The falling-GATE figures of both cells are
 stricter than the kit's Liberty (section 6.5). It wins on the
 clock driver's own charge, 37 % less at both corners, and on CLK to GCLK rise
-by 6 % to 7 %, and it adds SLEEP, which dlclkp_1 has not.
+by 5 % to 6 %, and it adds SLEEP, which dlclkp_1 has not.
 
 6. Liberty and Verilog
 ======================
@@ -859,18 +879,21 @@ reverse of GATE. The table runs also give the pin capacitances, the
 internal power of each control with CLK low and high, the CLK pin's own
 energy with GCLK still, and leakage in every state of CLK, the controls
 and GCLK (twelve states for icgiso_1, in two runs of at most nine copies).
+The table runs are solved with the tolerances of the combinational
+tables (trtol 0.15), the constraint, pulse and leakage runs with chgtol
+1e-15 and trtol 3.
 
 The characteriser was checked on the kit's dlclkp_1, extracted by
 ``signoff extract``, at tt_025C_1v80 by ``tclsh tests/one.tcl
-tests/gatechar.test`` at commit 921fd5f. The figures below are at a
+tests/gatechar.test`` at commit 3277b58. The figures below are at a
 clock slew of 0.5 ns and a GATE slew of 0.5 ns, and CLK to GCLK at a
 slew of 0.053 ns into 0.0615 pF, interpolated in the kit's table.
 
 ========================  ==========  ===========
 Figure                    Measured    Kit Liberty
 ========================  ==========  ===========
-CLK to GCLK rise          0.5642 ns   0.5238 ns
-CLK to GCLK fall          0.3267 ns   0.3329 ns
+CLK to GCLK rise          0.5635 ns   0.5238 ns
+CLK to GCLK fall          0.3273 ns   0.3329 ns
 setup, GATE rise          0.1497 ns   0.1521 ns
 hold, GATE rise           -0.1078 ns  -0.1152 ns
 setup, GATE fall          0.2576 ns   0.1656 ns
@@ -881,18 +904,20 @@ minimum low pulse, CLK    0.449 ns    0.833 ns
 
 The figures of a falling GATE differ from the kit's because no pulse
 means GCLK below 10 % of VPWR here, and a runt that the kit's criterion
-allows fails this one. The whole corner took 47 s to 54 s on one core.
-A second simulation at a five times smaller step with the
-characteriser's solver options (chgtol 1e-15, trtol 3) works at each
-stated figure and is disturbed 30 % short of it. With chgtol 1e-16 and
-trtol 0.15 the boundary moves 3 ps later for a rising GATE and 7 ps
-later for a falling one, so at the stated setup of a falling GATE GCLK
-rises to 0.24 V, and 10 ps later it works.
+allows fails this one. The whole corner took 141 s on one core in that
+run. A second simulation at a five times smaller step with the constraint
+runs' solver options works at each stated figure and is disturbed 30 %
+short of it. With chgtol 1e-16 and trtol 0.15 the boundary moves 3 ps
+later for a rising GATE and 7 ps later for a falling one, so at the
+stated setup of a falling GATE GCLK rises to 0.24 V, and 10 ps later it
+works.
 
 A corner of axlift_icgiso_1, with eight constraints and table runs of 18
-phases, took 101 s alone on one core (``taskset -c 3 tclsh char/char.tcl
-axlift_icgiso_1 tt_025C_1v80`` at commit 23e55ff, on the layout of commit
-6e707c4), and 98 s to 112 s a corner for all six with three sessions at once.
+phases, took 339 s on one core beside one other session (``taskset -c 3
+tclsh char/char.tcl axlift_icgiso_1 tt_025C_1v80`` at commit 3277b58), and
+580 s to 626 s a corner for all six under ``make -j8``, eight sessions at
+once. The plan's budget of two minutes a corner is not met, and stands in
+the open list.
 
 The boundary of a full pulse is soft on axlift_icgiso_1. Near the
 stated setup of a rising GATE the latch is only partly set, so the least

@@ -590,3 +590,29 @@ The decks stand in tests/cases/probes: icgiso_sweep_tt.sp and
 icgiso_sweep_ss.sp run the circuit of icgiso_probe.cir over the pull-up width,
 MNO and MPS, and the figures above come from them at commit 6e707c4. The tt
 row at the chosen sizes agreed within 0.1 % with a run at a 1 ps step.
+
+6. Findings on the built library
+================================
+
+Faults found in built cells after their own checks had passed are listed
+below, each with the row that now covers it.
+
+.. list-table:: Findings on the built library
+   :header-rows: 1
+   :widths: 4 14 24 7 24 17 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - F1
+     - GCLK transitions of icgiso_1 read long.
+     - A 1.5 ns CLK into 0.5 fF at ss_n40C_1v60 gave 55.0 ps against
+       58.08 ps stated.
+     - low
+     - Table runs take trtol 0.15, not 3.
+     - Row icgiso_1_transition.
+     - yes
