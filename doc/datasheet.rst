@@ -292,10 +292,11 @@ MPO     pfet_01v8_hvt  0.42/0.15       output inverter
 
 Its figures at each corner are given below. The lowest switching VDDL is the
 lowest VDDL, searched down in 10 mV steps with a time step of at most 50 ps,
-at which X reaches within 10 % of each rail within 40 ns of each edge of A
-with 5 fF on X. It is searched at the three corners with VDDL at its floor,
-since the other three repeat their devices and temperatures. The quiescent
-current is the largest of the four supply and input-state figures.
+at which X reaches within 10 % of each rail within 40 ns of each edge of A,
+driven by an ideal source with 0.1 ns edges, with 5 fF on X. It is searched at
+the three corners with VDDL at its floor, since the other three repeat their
+devices and temperatures. The quiescent current is the largest of the four
+supply and input-state figures.
 
 =====================  ===========  ===================  =================
 Corner                 Area um2     Lowest switching     Quiescent current
@@ -476,13 +477,14 @@ Q      output     VPWR    the captured level of D
 The rows of the specification are given below for each corner, from
 ``signoff sim signoff/axlift.toml BENCH`` on the extracted netlist, at commit
 97f5734, except for the capacitance error, which comes from the clock_cap
-run at commit 9645611 with lsdff_1 swept alone (section 6.6). The lowest capturing VDDL is the lowest VDDL, in 10 mV steps with a
-time step of at most 50 ps, at which Q captures both levels of D at a CLK rise
-5 ns after D settles. It is searched at the three corners with VDDL at its
-floor. The current is the largest VPWR current with CLK held low and D
-toggling, with VDDL at 0.80 V, at 0 V and floating. The hold misses count the
-points of the 3 x 3 grid and both edges of D at which D, moved at the Liberty
-hold time, was captured.
+run at commit 9645611 with lsdff_1 swept alone (section 6.6). The lowest
+capturing VDDL is the lowest VDDL, in 10 mV steps with a time step of at most
+50 ps, at which Q captures both levels of D, driven by an ideal source with
+0.1 ns edges, at a CLK rise 40 ns after each edge of D. It is searched at the
+three corners with VDDL at its floor. The current is the largest VPWR current
+with CLK held low and D toggling, with VDDL at 0.80 V, at 0 V and floating.
+The hold misses count the points of the 3 x 3 grid and both edges of D at
+which D, moved at the Liberty hold time, was captured.
 
 =====================  ==========  ===========  ==========  ===========
 Corner                 Lowest      VPWR         Hold        CLK

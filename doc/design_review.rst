@@ -594,8 +594,8 @@ row at the chosen sizes agreed within 0.1 % with a run at a 1 ps step.
 6. Findings on the built library
 ================================
 
-Faults found in built cells after their own checks had passed are listed
-below, each with the row that now covers it.
+Faults found in the built cells and their datasheet after their own checks
+had passed are listed below, each with what now covers it.
 
 .. list-table:: Findings on the built library
    :header-rows: 1
@@ -615,4 +615,12 @@ below, each with the row that now covers it.
      - low
      - Table runs take trtol 0.15, not 3.
      - Row icgiso_1_transition.
+     - yes
+   * - F2
+     - The lowest-VDDL rows name no driver.
+     - A kit inv_2 at VDDL driving A or D gives 0.94 V to 0.95 V at
+       ss_n40C_1v60.
+     - low
+     - The datasheet names the ideal 0.1 ns source.
+     - Datasheet, sections 5.1 and 5.4.
      - yes
