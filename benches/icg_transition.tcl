@@ -4,6 +4,7 @@
 
 set bench_folder [file dirname [file normalize [info script]]]
 source [file join $bench_folder spice.tcl]
+source [file join $bench_folder lsdff_hold.tcl]
 source [file join [file dirname $bench_folder] char deck.tcl]
 source [file join [file dirname $bench_folder] verilog specify.tcl]
 
@@ -185,12 +186,6 @@ proc transition::judge {measured stated} {
 # Deck
 # ------------------------------------------------------------------
 
-# A ramp whose middle is at mid_ns, 20 % to 80 % in slew, as pwl points
-proc transition::edge {mid_ns slew from to} {
-    set ramp [char::ramp $slew]
-    list [format %.6gn [expr {$mid_ns - $ramp / 2}]] $from [format %.6gn [expr {$mid_ns + $ramp / 2}]] $to
-}
-
 # One copy of the cell for each slew and load, each with its own CLK,
 # in one transient from the operating point with CLK low, so that the
 # latch has long been open and holds E at 1
@@ -236,7 +231,7 @@ proc transition::deck {cell entry header netlist vpwr} {
                     }
                 }
             }
-            set clock [concat {0 0} [edge $rise_ns $slew 0 $vpwr] [edge $fall_ns $slew $vpwr 0]]
+            set clock [concat {0 0} [hold::edge $rise_ns $slew 0 $vpwr] [hold::edge $fall_ns $slew $vpwr 0]]
             lappend lines "" "Vclock$k clock$k 0 pwl([join $clock])" \
                 "Xgate$k [join $nodes] $cell" [format "Cload$k gclk$k 0 %.6gp" $load]
             lappend measures \
