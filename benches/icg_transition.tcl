@@ -5,6 +5,7 @@
 set bench_folder [file dirname [file normalize [info script]]]
 source [file join $bench_folder spice.tcl]
 source [file join $bench_folder lsdff_hold.tcl]
+source [file join $bench_folder clock_cap.tcl]
 source [file join [file dirname $bench_folder] char deck.tcl]
 source [file join [file dirname $bench_folder] verilog specify.tcl]
 
@@ -32,8 +33,8 @@ namespace eval transition {
     variable fall_ns 8.0
     variable stop_ns 11.0
 
-    # Largest step, with the solver's default options. At 0.5 ps, and
-    # with Gear at 0.25 ps, the transitions moved by less than 0.05 ps.
+    # Largest step, with the solver's default options. At 0.2 ps the
+    # transitions at ss_n40C_1v60 moved by 0.14 ps at most.
     variable max_step_ps 1
 }
 
@@ -83,12 +84,7 @@ proc transition::named {group type name} {
 proc transition::table {path cell edge} {
     set library [specify::parse $path]
     set seconds [specify::unitSeconds [specify::attribute $library time_unit] "$path: time_unit"]
-    set unit [specify::attribute $library capacitive_load_unit]
-    if {[llength $unit] != 2 || ![spice::is_number [lindex $unit 0]]
-            || [string tolower [lindex $unit 1]] ni {pf ff}} {
-        error "$path states capacitive_load_unit ($unit), which is no unit of capacitance"
-    }
-    set picofarads [expr {[lindex $unit 0] * ([string tolower [lindex $unit 1]] eq "ff" ? 1e-3 : 1.0)}]
+    set picofarads [expr {[load_unit_ff $library $path] / 1000.0}]
 
     set group [only [named $library cell $cell] "cells $cell in $path"]
     set pin [only [named $group pin GCLK] "pins GCLK of $cell in $path"]
@@ -101,52 +97,11 @@ proc transition::table {path cell edge} {
     set what "${edge}_transition of GCLK in $cell, $path"
     set table [only [specify::children $timing ${edge}_transition] $what]
 
-    # Index order follows the template's variables
-    set template [only [named $library lu_table_template [specify::named $table]] \
-        "lu_table_template [specify::named $table] of the $what"]
-    set axes {}
-    foreach index {1 2} {
-        set variable [specify::attribute $template variable_$index]
-        switch -- $variable {
-            input_net_transition         { set scale [expr {$seconds * 1e9}] ; set axis slew }
-            total_output_net_capacitance { set scale $picofarads ; set axis load }
-            default {
-                error "$what: template variable_$index is '$variable'"
-            }
-        }
-        set text [specify::attribute $table index_$index]
-        if {$text eq {}} {
-            set text [specify::attribute $template index_$index]
-        }
-        set values [lmap value [specify::numbers [lindex $text 0] "$what, index_$index"] {
-            expr {$value * $scale}
-        }]
-        if {$values eq {}} {
-            error "$what: index_$index is empty"
-        }
-        dict set axes $axis $values
-        lappend order $axis
-    }
-    if {[lsort $order] ne {load slew}} {
-        error "$what: both template variables name the $axis"
-    }
-
-    set first [dict get $axes [lindex $order 0]]
-    set second [dict get $axes [lindex $order 1]]
-    set rows [specify::attribute $table values]
-    if {[llength $rows] != [llength $first]} {
-        error "$what: [llength $rows] rows of values, and index_1 holds [llength $first]"
-    }
     set entries [dict create]
-    foreach row $rows one $first {
-        set values [specify::numbers $row "$what, values"]
-        if {[llength $values] != [llength $second]} {
-            error "$what: a row holds [llength $values] values, and index_2 holds [llength $second]"
-        }
-        foreach value $values two $second {
-            set key [dict create [lindex $order 0] $one [lindex $order 1] $two]
-            dict set entries [list [dict get $key slew] [dict get $key load]] [expr {$value * $seconds * 1e9}]
-        }
+    foreach entry [hold::grid $library $table $what {input_net_transition total_output_net_capacitance}] {
+        lassign $entry slew load value
+        dict set entries [list [expr {$slew * $seconds * 1e9}] [expr {$load * $picofarads}]] \
+            [expr {$value * $seconds * 1e9}]
     }
     return $entries
 }

@@ -96,9 +96,11 @@ proc hold::nanoseconds {value unit} {
     format %.6g [expr {$value * $unit * 1e9}]
 }
 
-# Every entry of a two-index constraint table as {clock_slew data_slew
-# value}, the indices placed by the template's variables
-proc hold::grid {library table what} {
+# Every entry of a two-index table as {first second value}, first and
+# second being the indices of the template variables named in axes, in
+# that order whatever order the template gives them. A constraint
+# table gives {clock_slew data_slew value}.
+proc hold::grid {library table what {axes {related_pin_transition constrained_pin_transition}}} {
     set template [specify::named $table]
     set groups [lmap group [specify::children $library lu_table_template] {
         if {[specify::named $group] ne $template} continue
@@ -111,7 +113,7 @@ proc hold::grid {library table what} {
     set indices {}
     foreach index {1 2} {
         set variable [specify::attribute [lindex $groups 0] variable_$index]
-        if {$variable ni {related_pin_transition constrained_pin_transition}} {
+        if {$variable ni $axes} {
             error "$what: template variable_$index is '$variable'"
         }
         lappend variables $variable
@@ -136,9 +138,8 @@ proc hold::grid {library table what} {
             error "$what: a row holds [llength $values] values, and index_2 holds [llength $second]"
         }
         foreach value $values two $second {
-            set slews [dict create [lindex $variables 0] $one [lindex $variables 1] $two]
-            lappend entries [list [dict get $slews related_pin_transition] \
-                [dict get $slews constrained_pin_transition] $value]
+            set point [dict create [lindex $variables 0] $one [lindex $variables 1] $two]
+            lappend entries [list [dict get $point [lindex $axes 0]] [dict get $point [lindex $axes 1]] $value]
         }
     }
     return $entries

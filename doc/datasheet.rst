@@ -882,8 +882,8 @@ internal power of each control with CLK low and high, the CLK pin's own
 energy with GCLK still, and leakage in every state of CLK, the controls
 and GCLK (twelve states for icgiso_1, in two runs of at most nine copies).
 The table runs are solved with the tolerances of the combinational
-tables (trtol 0.15), the constraint, pulse and leakage runs with chgtol
-1e-15 and trtol 3.
+tables (trtol 0.15), the reference, constraint, pulse and leakage runs
+with chgtol 1e-15 and trtol 3.
 
 The characteriser was checked on the kit's dlclkp_1, extracted by
 ``signoff extract``, at tt_025C_1v80 by ``tclsh tests/one.tcl

@@ -234,6 +234,11 @@ test transition-input-4 {an index without the slew of a point fails} -body {
     failure [runBench axlift_icgiso_1 [case rc_gate.spice] $liberty]
 } -result {1 {} {icg_transition: rise_transition of GCLK: no entry at a slew of 0.650743 ns and a load of 0.0005 pF}}
 
+test transition-input-13 {a template of constraint variables fails} -body {
+    set liberty [edited transition.lib {"input_net_transition" "related_pin_transition"}]
+    failure [runBench axlift_icgiso_1 [case rc_gate.spice] $liberty]
+} -result {1 {} {icg_transition: rise_transition of GCLK in axlift_icgiso_1, lib/axlift__tt_025C_1v80.lib: template variable_1 is 'related_pin_transition'}}
+
 test transition-input-5 {a Liberty without the cell fails} -body {
     set liberty [edited transition.lib {{cell ("axlift_icgiso_1")} {cell ("axlift_icg_1")}}]
     failure [runBench axlift_icgiso_1 [case rc_gate.spice] $liberty]
